@@ -1,0 +1,25 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/foslogfilter.toml
+MAIN_BENCHES := function supply thd noise step taps trimmed stopband startup
+PYTHON ?= python3
+
+.PHONY: main test unit signoff sweeps clean
+
+main:
+	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+sweeps:
+	@for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build spec

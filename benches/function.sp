@@ -1,0 +1,19 @@
+two-tone separation of the whole filter
+.include filter_fixture.sp
+
+* 460 kHz and 18.4 MHz, 100 mVpp differential each
+vinpa sp spa sin(0 25m 460k)
+vinpb spa 0 dc {vicm} sin({vicm} 25m 18.4meg)
+vinna sn sna sin(0 -25m 460k)
+vinnb sna 0 dc {vicm} sin({vicm} -25m 18.4meg)
+
+.control
+set wr_singlescale
+option method=gear reltol=1e-4
+save v(lpp) v(lpn)
+tran 1n 9.347826u 5u
+let lpfdiff = v(lpp) - v(lpn)
+linearize lpfdiff
+wrdata twotone.txt lpfdiff
+.endc
+.end

@@ -1,0 +1,236 @@
+Blocks and interfaces
+=====================
+
+Every block is one hand-written SPICE subcircuit in ``cells/``. The leaf cells are
+listed in the sign-off configuration. ``integrator`` and ``foslogfilter`` are the
+levels above them and are included by the testbenches.
+
+Signal path
+-----------
+
+The filter is current mode. A differential current is carried as two sourced
+or sunk currents, one per half, on top of a common-mode current. Integrator ``k``
+is fed by a PMOS pickoff copy of integrator ``k-1`` at graph level, so every
+copy out of node ``k`` carries ``1/s_k`` of that node's current. With node
+scales ``s_1 = 4``, ``s_2 = 2`` and ``s_3 = s_4 = s_5 = 1`` the loop currents are
+``I_A,k = b_k s_k I_unit`` with ``I_unit = 2 pi 4.6 MHz C V_T = 3.74 uA`` at
+``C = 5 pF``.
+
+.. list-table:: Nominal currents per half at code 14, typical corner
+   :header-rows: 1
+
+   * - Integrator
+     - b_k
+     - s_k
+     - I_A (uA)
+     - input common mode (uA)
+     - output common mode (uA)
+     - pickoff copy ratio
+   * - 1
+     - 3.2361
+     - 4
+     - 48.4
+     - 46
+     - 47
+     - 1/4
+   * - 2
+     - 1.6180
+     - 2
+     - 12.1
+     - 11.8
+     - 12
+     - 1/2
+   * - 3
+     - 1.0000
+     - 1
+     - 3.74
+     - 6.0
+     - 4.7
+     - 1
+   * - 4
+     - 0.6180
+     - 1
+     - 2.31
+     - 4.7
+     - 3.3
+     - 1
+   * - 5
+     - 0.3090
+     - 1
+     - 1.16
+     - 3.3
+     - 2.0
+     - 1
+
+Ports
+-----
+
+.. list-table:: integrator
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - inp, inn
+     - current input
+     - loop input diodes (one VBE); the pickoff copy of the previous stage and the trim_dac I_A sink meet here
+   * - outp, outn
+     - current output
+     - output collectors, sinking, held by the pickoff cascode
+   * - iap, ian
+     - current input
+     - I_A sourced by trim_dac into the two-VBE loop nodes
+   * - ixp, ixn
+     - current input
+     - I_X sourced by trim_dac into the capacitor nodes
+   * - vcas2
+     - bias
+     - gate of the hv NMOS cascodes on collectors whose base sits at two VBE
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: pickoff (parameter ``ratio``: 4, 2 or 1)
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - inp, inn
+     - current input
+     - sources of the hv NMOS cascodes, tied to an integrator's outp and outn
+   * - nextp, nextn
+     - current output
+     - sourced copies at 1/ratio to the next stage
+   * - fbp, fbn
+     - current output
+     - sourced copies at 1/ratio to the summing node, crossed at the top level
+   * - vcas1
+     - bias
+     - gate of the input cascodes
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: input_stage
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - inp, inn
+     - voltage input
+     - from the pins, common mode vicm
+   * - sump, sumn
+     - current output
+     - sourced into the summing nodes, 18 uA per half after the DC sink; sump rises with inp
+   * - ibias
+     - current input
+     - 10 uA sourced by ptat_bias
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: output_mirror and hpf_output
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - inp, inn
+     - current input (output_mirror)
+     - sourced copies of integrator 5
+   * - xp, xn
+     - voltage input (hpf_output)
+     - the summing nodes, that is the input diodes of integrator 1
+   * - outp, outn
+     - current output
+     - sinking from lpp and lpn, or from hpp and hpn
+   * - vbcas
+     - bias (hpf_output)
+     - base of the npn cascodes
+   * - vss
+     - ground
+     -
+
+.. list-table:: ptat_bias
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - iref
+     - current output
+     - 10 uA PTAT at 27 C, sourced into trim_dac
+   * - ibin
+     - current output
+     - 10 uA PTAT at 27 C, sourced into input_stage
+   * - vcas1
+     - bias
+     - about VBE + VGS + 0.25 V, hv NMOS cascode gates over grounded-emitter npn collectors
+   * - vcas2
+     - bias
+     - about 2 VBE + VGS + 0.1 V, hv NMOS cascode gates over npn collectors whose base is at two VBE
+   * - vbcas
+     - bias
+     - about 2 VBE, npn cascode bases
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: trim_dac
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - iref
+     - current input
+     - PTAT master from ptat_bias
+   * - trim4 to trim0
+     - logic input
+     - static code, VDD-level CMOS, trim4 is the MSB
+   * - ia1p to ia5n
+     - current output
+     - I_A,k sourced into integrator k, each half
+   * - ias1p to ias5n
+     - current output
+     - I_A,k sunk from the input of integrator k, each half
+   * - ix1p to ix5n
+     - current output
+     - I_X,k sourced into the capacitor nodes of integrator k, each half
+   * - vdd, vss
+     - supply
+     -
+
+Port order of trim_dac: ``iref trim4 trim3 trim2 trim1 trim0``, then
+``ia1p ia1n`` to ``ia5p ia5n``, ``ias1p ias1n`` to ``ias5p ias5n``,
+``ix1p ix1n`` to ``ix5p ix5n``, then ``vdd vss``.
+
+The master current is ``I_unit (36 + code)`` scaled, so every output moves by the
+same ratio between codes. Code 14 gives the currents of the table above at the
+typical corner.
+
+Wire loads
+----------
+
+Schematics carry estimated wire loads as the kit's ``cparasitic`` to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net class
+     - Estimate
+   * - net between neighbouring devices of one group
+     - junctions only
+   * - net crossing a block, from one device group to another
+     - 10 fF
+   * - capacitor node of an integrator
+     - 10 fF
+   * - signal net between blocks
+     - 25 fF
+   * - bias or reference net between blocks
+     - 50 fF
+
+The block nets carry their own loads. The nets between blocks carry theirs in
+``foslogfilter``.

@@ -1,0 +1,58 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import filter, netlist, spice
+
+TONE = 1e6
+AMPLITUDE = 0.05
+STOP = 6e-6
+
+
+def thd_db(text, vector):
+    """THD of ngspice's fourier report for one vector, in dB."""
+    match = re.search(rf"Fourier analysis for {re.escape(vector)}:\s*\n\s*No\. Harmonics: \d+, THD: ({spice.NUMBER}) %", text)
+    if not match:
+        raise spice.SimulationError(f"no fourier report for {vector}")
+    percent = float(match[1])
+    if not percent > 0:
+        raise spice.SimulationError(f"fourier gave a THD of {percent} %")
+    return 20 * math.log10(percent / 100)
+
+
+def design_text(fixture_text):
+    """The project's subcircuits that the deck simulates: the cells signoff hands over and the fixture's includes."""
+    parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
+    parts += [Path(path).read_text() for path in re.findall(r'(?m)^\.include "([^"]+)"', fixture_text)]
+    return "\n".join(parts)
+
+
+def main(fixture_path=filter.FIXTURE):
+    fixture = filter.fixture(fixture_path)
+    npns = netlist.devices(design_text(fixture), fixture)
+    pairs = [(nodes[0], nodes[2]) for _, nodes in npns]
+    nodes = sorted({node for pair in pairs for node in pair if node != "0"})
+    sources = [f"vinp sp 0 dc {{vicm}} sin({{vicm}} {AMPLITUDE} {TONE:g})",
+               f"vinn sn 0 dc {{vicm}} sin({{vicm}} {-AMPLITUDE} {TONE:g})"]
+    control = ["save v(lpp) v(lpn) " + " ".join(f"v({node})" for node in nodes),
+               f"tran 0.5n {STOP:g} 0 0.5n",
+               "wrdata collectors.txt " + " ".join(f"v({node})" for node in nodes),
+               "let lpfdiff = v(lpp) - v(lpn)", "linearize lpfdiff", "set fourgridsize = 1024",
+               f"fourier {TONE:g} lpfdiff"]
+    text = spice.run("\n".join([filter.deck("full-scale tone", control, sources, fixture_path)]), filter.folder(), "thd")
+    rows = spice.table(filter.folder() / "collectors.txt", columns=len(nodes) + 1)
+    waves = {node: [row[index + 1] for row in rows] for index, node in enumerate(nodes)}
+    highest, lowest = netlist.worst(waves, pairs)
+    print(f"lpf_thd_db = {thd_db(text, 'lpfdiff'):.3f}")
+    print(f"vce_max_v = {highest:.4f}")
+    print(f"vce_min_v = {lowest:.4f}")
+    print(f"npn_count = {len(npns)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:])
+    except spice.SimulationError as error:
+        sys.exit(f"thd: {error}")

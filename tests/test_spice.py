@@ -1,0 +1,35 @@
+import pytest
+
+from measure import spice
+
+
+def test_values_reads_the_last_printed_figure():
+    text = "x = 1\nsomething\nx = 2.5e-3\ny = -4\n"
+    assert spice.values(text, ["x", "y"]) == {"x": 2.5e-3, "y": -4.0}
+
+
+def test_values_fail_when_missing_or_garbled():
+    with pytest.raises(spice.SimulationError):
+        spice.values("x = 1\n", ["y"])
+    with pytest.raises(spice.SimulationError):
+        spice.values("y = nan-ish\n", ["y"])
+
+
+def test_table_reads_rows_and_refuses_garbage(tmp_path):
+    path = tmp_path / "rows.txt"
+    path.write_text(" 1e3  -0.1\n 2e3 -0.2\n")
+    assert spice.table(path) == [[1e3, -0.1], [2e3, -0.2]]
+    path.write_text(" 1e3  -0.1\n 2e3 oops\n")
+    with pytest.raises(spice.SimulationError):
+        spice.table(path)
+    path.write_text(" 1e3  -0.1\n")
+    with pytest.raises(spice.SimulationError):
+        spice.table(path)
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "none.txt")
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "broken\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken")
