@@ -14,7 +14,7 @@ xinput inp inn sump sumn ibin vdd vss input_stage
 * integrators and pickoffs; every feedback copy crosses to the other half
 * lead sets each integrator's zero against the excess phase of its loop nodes and pickoff
 xint1 sump sumn out1p out1n ia1p ia1n ix1p ix1n vcas2 vdd vss integrator lead=4
-xpick1 out1p out1n in2p in2n sumn sump vcas1 vdd vss pickoff ratio=4
+xpick1 out1p out1n in2p in2n sumn sump vcas1 vdd vss pickoff ratio=3
 xint2 in2p in2n out2p out2n ia2p ia2n ix2p ix2n vcas2 vdd vss integrator lead=6
 xpick2 out2p out2n in3p in3n sumn sump vcas1 vdd vss pickoff ratio=2
 xint3 in3p in3n out3p out3n ia3p ia3n ix3p ix3n vcas2 vdd vss integrator lead=5

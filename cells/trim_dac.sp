@@ -189,11 +189,11 @@ xmb0_0 db0_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u 
 xsb0_0 sum trim0 db0_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * master pmos
-xmpm sum sum vdd vdd sg13_hv_pmos w=44u l=10u ng=44 as=17.6p ad=17.6p ps=88.8u pd=88.8u ; diode, gate shared by every i_a source
+xmpm sum sum vdd vdd sg13_hv_pmos w=42u l=10u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u ; diode, gate shared by every i_a source; 42 fingers against 44 in the copies lift every output by 5% towards the junction capacitance at each 5 pf node
 
-* i_a sources, 168:42:13:8:4 fingers set b_k s_k within 0.5%
-xia1p ia1p sum vdd vdd sg13_hv_pmos w=168u l=10u ng=168 as=67.2p ad=67.2p ps=336.8u pd=336.8u
-xia1n ia1n sum vdd vdd sg13_hv_pmos w=168u l=10u ng=168 as=67.2p ad=67.2p ps=336.8u pd=336.8u
+* i_a sources, 126:42:13:8:4 fingers set b_k s_k within 0.5% for node scales 3, 2, 1, 1, 1
+xia1p ia1p sum vdd vdd sg13_hv_pmos w=126u l=10u ng=126 as=50.4p ad=50.4p ps=252.8u pd=252.8u
+xia1n ia1n sum vdd vdd sg13_hv_pmos w=126u l=10u ng=126 as=50.4p ad=50.4p ps=252.8u pd=252.8u
 xia2p ia2p sum vdd vdd sg13_hv_pmos w=42u l=10u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u
 xia2n ia2n sum vdd vdd sg13_hv_pmos w=42u l=10u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u
 xia3p ia3p sum vdd vdd sg13_hv_pmos w=13u l=10u ng=13 as=5.2p ad=5.2p ps=26.8u pd=26.8u
@@ -206,8 +206,8 @@ xia5n ia5n sum vdd vdd sg13_hv_pmos w=4u l=10u ng=4 as=1.6p ad=1.6p ps=8.8u pd=8
 * sink mirror
 xmpf nm sum vdd vdd sg13_hv_pmos w=44u l=10u ng=44 as=17.6p ad=17.6p ps=88.8u pd=88.8u
 xmnm nm nm vss vss sg13_hv_nmos w=44u l=8u ng=44 as=17.6p ad=17.6p ps=88.8u pd=88.8u
-xias1p ias1p nm vss vss sg13_hv_nmos w=168u l=8u ng=168 as=67.2p ad=67.2p ps=336.8u pd=336.8u
-xias1n ias1n nm vss vss sg13_hv_nmos w=168u l=8u ng=168 as=67.2p ad=67.2p ps=336.8u pd=336.8u
+xias1p ias1p nm vss vss sg13_hv_nmos w=126u l=8u ng=126 as=50.4p ad=50.4p ps=252.8u pd=252.8u
+xias1n ias1n nm vss vss sg13_hv_nmos w=126u l=8u ng=126 as=50.4p ad=50.4p ps=252.8u pd=252.8u
 xias2p ias2p nm vss vss sg13_hv_nmos w=42u l=8u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u
 xias2n ias2n nm vss vss sg13_hv_nmos w=42u l=8u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u
 xias3p ias3p nm vss vss sg13_hv_nmos w=13u l=8u ng=13 as=5.2p ad=5.2p ps=26.8u pd=26.8u
@@ -218,20 +218,20 @@ xias5p ias5p nm vss vss sg13_hv_nmos w=4u l=8u ng=4 as=1.6p ad=1.6p ps=8.8u pd=8
 xias5n ias5n nm vss vss sg13_hv_nmos w=4u l=8u ng=4 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * i_x sources, one sink finger into a 200-finger diode (0.5% of an i_a finger)
-* finger counts 98:28:12:8:5 give i_x / i_a of 0.29, 0.33, 0.46, 0.50 and 0.63%, the loss that
-* balances the base-current loss of each stage between -40 and 125 c
+* finger counts 33:13:5:4:2 give i_x / i_a of 0.13, 0.15, 0.19, 0.25 and 0.25%, under half of each
+* stage's base-current loss, so that every integrator stays lossy at -40 c, where beta is highest
 xmnx px nm vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmpx px px vdd vdd sg13_hv_pmos w=200u l=10u ng=200 as=80p ad=80p ps=400.8u pd=400.8u
-xix1p ix1p px vdd vdd sg13_hv_pmos w=98u l=10u ng=98 as=39.2p ad=39.2p ps=196.8u pd=196.8u
-xix1n ix1n px vdd vdd sg13_hv_pmos w=98u l=10u ng=98 as=39.2p ad=39.2p ps=196.8u pd=196.8u
-xix2p ix2p px vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=11.2p ad=11.2p ps=56.8u pd=56.8u
-xix2n ix2n px vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=11.2p ad=11.2p ps=56.8u pd=56.8u
-xix3p ix3p px vdd vdd sg13_hv_pmos w=12u l=10u ng=12 as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xix3n ix3n px vdd vdd sg13_hv_pmos w=12u l=10u ng=12 as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xix4p ix4p px vdd vdd sg13_hv_pmos w=8u l=10u ng=8 as=3.2p ad=3.2p ps=16.8u pd=16.8u
-xix4n ix4n px vdd vdd sg13_hv_pmos w=8u l=10u ng=8 as=3.2p ad=3.2p ps=16.8u pd=16.8u
-xix5p ix5p px vdd vdd sg13_hv_pmos w=5u l=10u ng=5 as=2p ad=2p ps=10.8u pd=10.8u
-xix5n ix5n px vdd vdd sg13_hv_pmos w=5u l=10u ng=5 as=2p ad=2p ps=10.8u pd=10.8u
+xix1p ix1p px vdd vdd sg13_hv_pmos w=33u l=10u ng=33 as=13.2p ad=13.2p ps=66.8u pd=66.8u
+xix1n ix1n px vdd vdd sg13_hv_pmos w=33u l=10u ng=33 as=13.2p ad=13.2p ps=66.8u pd=66.8u
+xix2p ix2p px vdd vdd sg13_hv_pmos w=13u l=10u ng=13 as=5.2p ad=5.2p ps=26.8u pd=26.8u
+xix2n ix2n px vdd vdd sg13_hv_pmos w=13u l=10u ng=13 as=5.2p ad=5.2p ps=26.8u pd=26.8u
+xix3p ix3p px vdd vdd sg13_hv_pmos w=5u l=10u ng=5 as=2p ad=2p ps=10.8u pd=10.8u
+xix3n ix3n px vdd vdd sg13_hv_pmos w=5u l=10u ng=5 as=2p ad=2p ps=10.8u pd=10.8u
+xix4p ix4p px vdd vdd sg13_hv_pmos w=4u l=10u ng=4 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xix4n ix4n px vdd vdd sg13_hv_pmos w=4u l=10u ng=4 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xix5p ix5p px vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xix5n ix5n px vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * wire loads
 xcwsum sum vss cparasitic c=10f

@@ -210,27 +210,3 @@ Port order of trim_dac: ``iref trim4 trim3 trim2 trim1 trim0``, then
 The master current is ``I_unit (36 + code)`` scaled, so every output moves by the
 same ratio between codes. Code 14 gives the currents of the table above at the
 typical corner.
-
-Wire loads
-----------
-
-Schematics carry estimated wire loads as the kit's ``cparasitic`` to vss.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net class
-     - Estimate
-   * - net between neighbouring devices of one group
-     - junctions only
-   * - net crossing a block, from one device group to another
-     - 10 fF
-   * - capacitor node of an integrator
-     - 10 fF
-   * - signal net between blocks
-     - 25 fF
-   * - bias or reference net between blocks
-     - 50 fF
-
-The block nets carry their own loads. The nets between blocks carry theirs in
-``foslogfilter``.

@@ -1,0 +1,486 @@
+Design notes
+============
+
+These notes record how each block was sized, every design failure met on the
+way with its cause and fix, and each attempt at a row that is still missed.
+Figures come from ngspice runs of the schematic at the typical corner (tt,
+3.3 V, 27 C) unless a corner is named. The run is named beside each table.
+
+Integrator
+----------
+
+Each half of ``integrator`` is a modified Seevinck translinear loop after
+Fares, "Log-domain electronically-tuneable fully differential high order
+multi-function filter", section 3 (equations 5 to 11). For the half p:
+
+* Q1p is a diode at the input node ``inp`` (one VBE) and carries the input
+  current. trim_dac sinks I_A from the same node.
+* Q2p is a diode on top of Q1p at the node ``iap`` (two VBE) and carries the
+  I_A that trim_dac sources there.
+* Q4p follows ``iap`` down onto the capacitor node ``ixp``, where a grounded
+  5 pF cap_cmim integrates and I_X is sourced. Its collector reaches vdd through
+  an hv NMOS cascode on ``vcas2``.
+* Q3p is the output device, with its base on ``ixp`` and its collector on
+  ``outp``. Q5p is its cross copy, which sinks the same current from the other
+  capacitor node ``ixn``.
+
+Loop p then gives I_in,p I_A = I_o,p (I_o,n + i_C + I_X + 2 I_o,p / beta), and
+the difference of the halves is
+
+   I_do / I_di = (I_A / (C V_T)) / (s + I_X,net / (C V_T))
+
+with I_X,net = I_X + (2 / beta)(I_o,p + I_o,n). The base currents add loss, so
+I_X is sourced into the capacitor nodes. There are no resistors in the cell.
+
+``integrator_core`` is the leaf that will be drawn: Q1 and Q2 of both halves
+and the two capacitors. Every loop device is 32 separate npn13G2 units of
+Nx = 1, because the kit draws a 10% area sigma for every instance whatever its
+Nx, so only separate instances average. Nx = 1 keeps the junction capacitance
+per unit lowest. Self-heating is switched off (selft = 0) on every unit: it is
+negligible at these currents and stalls the solver at zero current. The unit
+instances are written by ``scripts/integrator_cells.py``.
+
+.. list-table:: Stage operating points, integrator testbench at each stage's currents
+   :header-rows: 1
+
+   * - Stage
+     - I_A (uA)
+     - I_X / I_A
+     - total (uA)
+     - unity gain (MHz)
+     - excess phase at 4.6 MHz (deg)
+   * - 1
+     - 48.4
+     - 0.29%
+     - 285.6
+     - 53.5
+     - -1.2
+   * - 2
+     - 12.1
+     - 0.33%
+     - 72.2
+     - 13.4
+     - -3.4
+   * - 3
+     - 3.74
+     - 0.46%
+     - 26.6
+     - 4.15
+     - -7.5
+   * - 4
+     - 2.31
+     - 0.50%
+     - 18.0
+     - 2.56
+     - -10.5
+   * - 5
+     - 1.16
+     - 0.63%
+     - 10.3
+     - 1.29
+     - -17.4
+
+These figures were taken before the phase-lead replica below was added. I_X
+is chosen per stage so that the net loss at -40 C and at 125 C is equal and
+opposite, which leaves between -0.02% and -0.09% of I_A at 27 C. The
+measured base-current loss is only 0.15% to 0.93% of I_A, below the
+4 sqrt(r) / beta estimate, because beta at these current densities is higher
+than the card's figure. trim_dac sets the ratios with finger counts.
+
+.. list-table:: benches/integrator.sp, third stage (I_A = 3.74 uA)
+   :header-rows: 1
+
+   * - Corner
+     - unity gain at -40 / 27 / 125 C (MHz)
+     - loss at -40 / 27 / 125 C (kHz)
+   * - tt
+     - 4.209 / 4.148 / 4.055
+     - -8.9 / -1.7 / +8.5
+   * - slow_cold
+     - 3.811 / 3.747 / 3.654
+     - -1.6 / +9.8 / +25.1
+   * - fast_hot
+     - 4.690 / 4.628 / 4.532
+     - -14.7 / -10.3 / -4.2
+
+A negative loss is a pole in the right half plane, which is harmless inside the
+filter loop. The unity-gain frequency is 9% to 10% below I_A / (2 pi C V_T) at
+every stage: the junctions of the 64 output and copy units add about 0.4 pF to
+each capacitor node, and the card's ideality is 1.018. The trim absorbs it,
+so the typical die trims near code 17 rather than 14. With PTAT bias the
+unity-gain frequency falls by 3.6% from -40 to 125 C, which the cutoff
+budget's 0.8% line for base current and ideality does not cover. The
+trimmed-cutoff runs below show what is left of it in the whole filter.
+
+The loop devices give the input-referred shot noise 2 q I_in (1 + r + 2 sqrt(r))
+per half, with r = I_in / I_A. Q3 and Q4 each add a full sqrt(r) term, one
+more than the plan's formula (benches/int1_noise.sp, see the design review).
+
+Excess phase and the phase-lead replica
+---------------------------------------
+
+The first whole-filter run peaked by 7.7 dB near 3.4 MHz (LPF .ac, tt, code 16)
+and its step overshot by 41%. The cause is excess phase. The loop nodes of
+each integrator (the two-VBE node above all) and the pickoff mirror each add a
+pole, and in a follow-the-leader structure their phases add up along the
+chain: about 55 degrees at 4.6 MHz over the five stages. Stage 5 is the worst,
+because its small I_A puts its two-VBE pole near 21 MHz. A model of the
+feedback structure with one pole per stage fitted to those phases reproduced
+the peaking (8.1 dB). Halving the unit count or narrowing the pickoff units
+still left more than 2 dB of peaking in that model, and predistorting the b_k
+alone could not flatten it.
+
+The fix is a zero in every integrator. A replica npn13G2 with its base on the
+input diode copies ``lead / 32`` of the input current onto the output
+collector. The stage then becomes b_k w_c / s + k, whose zero cancels the
+parasitic pole. For the two-VBE node alone the right k is C_T / C, a ratio of
+junction to MIM capacitance, so it does not move with the stage current and
+moves little over the corners (the hbt and cap corners shift both the same
+way). The replica is two instances of Nx = lead / 2 per half, outside the
+drawn core. The lead values were set on the whole filter from the model fitted
+to these runs:
+
+.. list-table:: LPF .ac of the whole filter at tt, code 16, lead per stage
+   :header-rows: 1
+
+   * - lead, stages 1 to 5
+     - -3 dB (MHz)
+     - peaking (dB)
+     - largest shape error against Butterworth (dB)
+     - supply (mA)
+   * - none
+     - 4.84
+     - 7.7
+     - (peaking)
+     - 0.864
+   * - 2, 2, 2, 2, 2
+     - 4.84
+     - 3.39
+     - 8.5
+     - 0.902
+   * - 10, 8, 5, 4, 4
+     - 4.32
+     - 0
+     - 0.43
+     - 1.046
+   * - 6, 8, 5, 4, 4
+     - 4.36
+     - 0
+     - 0.29
+     - 0.996
+   * - 4, 6, 5, 4, 4
+     - 4.45
+     - 0
+     - 0.75
+     - 0.962
+   * - 2, 4, 5, 4, 4
+     - 4.55
+     - 0
+     - 1.48
+     - 0.931
+
+The replica also adds ``lead / 32`` of the input common mode to every copy
+downstream, so stage 1 costs most. The chosen set is 4, 6, 5, 4, 4, which
+keeps the supply under 1 mA. The step overshoot fell from 41% to 9.2%.
+
+Signal path
+-----------
+
+**input_stage.** The npn pair (Nx = 2 per half) runs at 60 uA per half on
+2.35 kohm of rppd per emitter. The gate of its hv NMOS cascodes is taken from
+the tail node through a 148 kohm rppd and a diode-connected hv NMOS at the
+cascode's current density, so the pair VCE is the difference of two rppd drops
+and stays near 0.44 V at every corner although the base sits at the fixed
+vicm. The fold is a 1:1 hv PMOS mirror with 5 kohm of rppd in each source.
+Each summing node has a 42 uA hv NMOS sink degenerated by 0.3 V of rppd, and
+the 124 uA tail is mirrored from the same 10 uA master fed by ibias.
+
+.. list-table:: benches/input_stage.sp
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - transconductance, differential (uA/V)
+     - 352
+     - 339
+     - 358
+   * - output common mode per half (uA)
+     - 18.1
+     - 17.4
+     - 19.1
+   * - HD3 at 1 MHz, 200 mVpp (dB)
+     - -57.7
+     - -60.8
+     - -54.8
+   * - pair VCE, smallest and largest (V)
+     - 0.38, 0.50
+     - 0.39, 0.52
+     - 0.36, 0.49
+   * - noise at the summing node, 1 MHz, differential (pA/sqrt(Hz))
+     - 5.1
+     - 4.4
+     - 5.9
+   * - VDD current (uA)
+     - 242
+     - 239
+     - 245
+
+**pickoff.** An hv NMOS cascode on vcas1 holds the integrator collector near
+1.0 V and feeds a wide-swing hv PMOS mirror. The input side has ``ratio``
+units of 36 um / 0.5 um for the mirror device and its cascode, and each copy
+is one unit of each. The cascode gate comes from a weak PMOS diode and a long
+hv NMOS sink driven from vcas1 (about 0.5 uA), so mirror and copies share one
+VSD of about 0.4 V and do not follow the supply or the load. The 36 um unit
+holds 0.15 V of overdrive at stage 5's 36 uA peak at 1 MHz.
+
+.. list-table:: benches/pickoff.sp, tt
+   :header-rows: 1
+
+   * - Stage
+     - ratio
+     - quiescent (uA)
+     - copy error
+     - pole (MHz)
+     - overdrive at the 1 MHz peak (V)
+   * - 1
+     - 4
+     - 47
+     - 0.09%
+     - 168
+     - 0.05
+   * - 2
+     - 2
+     - 12
+     - 0.08%
+     - 88
+     - 0.01
+   * - 3
+     - 1
+     - 4.7
+     - 0.08%
+     - 54
+     - 0.04
+   * - 4
+     - 1
+     - 3.3
+     - 0.08%
+     - 42
+     - 0.11
+   * - 5
+     - 1
+     - 2.0
+     - 0.09%
+     - 29
+     - 0.14
+
+At the 4.6 MHz full-scale peaks (336, 267, 133, 82 and 26 uA) the diode
+overdrive reaches 0.26 to 0.40 V at tt and 0.63 V for stages 2 and 3 at
+fast_hot. The mirror devices then run in triode with the same VSD, so the
+copies still match, and the integrator collector falls from 1.0 V to 0.77 V at
+worst (ff, 125 C, 3.0 V), 0.18 V above its base.
+
+**output_mirror and hpf_output.** The output mirror is a two-unit npn mirror
+with an npn cascode whose base sits on its stacked input diodes. Its ratio is
+0.993 to 0.996 from 0.11 uA to 36 uA, and the lowest LPF pin is 1.50 V. The HPF
+output is eight unit npn13G2 per half on the summing nodes with an Nx = 2 npn
+cascode on vbcas, and gives 0.2493 of the summing-node current.
+
+Bias and trim
+-------------
+
+**ptat_bias.** Four npn13G2 units form the diode side and 32 the wide side of a
+delta-VBE cell without an amplifier, each unit a separate instance. The
+resistor is rppd (1 um by 41.6 um) in series with rhigh (4 um by 0.4 um),
+11 kohm in all, for 5 uA per side. An hv NMOS diode on the diode side sets the
+gate of the cascode on the wide side, which holds both collectors at one VBE,
+and the hv PMOS mirror is a wide-swing cascode. Start-up is a weak hv PMOS
+pull-up (below 0.4 uA at every corner) on a sense node that one diode-side npn
+unit pulls down once the core conducts. While the core is off, an hv NMOS
+follower from that node injects into the diode side. In operation the sense
+node sits near 10 mV, which is why that one npn reads a VCE of 11 mV in the
+full-scale transient.
+
+The kit's delta-VBE grows faster than V_T (1.013 and 1.041 times V_T ln 8 at
+-40 and 125 C), which cancels most of the rppd slope. The series rhigh share
+that balances both ends is therefore 1.6% of the resistance at 27 C, not the
+7% estimated from the resistors alone. What is left is curvature.
+
+.. list-table:: benches/bias.sp
+   :header-rows: 1
+
+   * - Corner
+     - iref at 27 / -40 / 125 C (uA)
+     - vcas1, vcas2, vbcas at 27 C (V)
+     - cutoff factor at -40 / 125 C
+   * - tt
+     - 10.03 / 7.77 / 13.28
+     - 1.85, 2.48, 1.34
+     - -0.30% / -0.16%
+   * - slow_cold
+     - 9.08 / 7.04 / 12.01
+     - 1.95, 2.55, 1.35
+     - -0.18% / -0.31%
+   * - fast_hot
+     - 11.17 / 8.65 / 14.81
+     - 1.75, 2.40, 1.34
+     - -0.36% / -0.09%
+
+The start-up testbench (the startup row) takes its expected current from the
+PTAT law on a replica of the same kit resistors in the same run, times the last
+entry into the 10% band and prints 1000 when the final current is outside it.
+The core enters the band at 59, 81 and 48 us at tt, slow_cold and fast_hot,
+before the reference time, so the figure is 0. With the injector removed in a
+copy of the cell the core stays off at tt and slow_cold (1000). At fast_hot
+junction leakage starts it near 97 us and the transient then stops on a time
+step too small, which is also no pass.
+
+**trim_dac.** iref feeds a diode of 40 hv NMOS units. The master current is 36
+fixed units plus 16, 8, 4, 2 and 1 switched units, each with its own hv NMOS
+switch, the fixed ones held on so that every unit sees the same drain. The
+master drives a 44-finger hv PMOS diode whose copies of 168, 42, 13, 8 and 4
+fingers source I_A, and a 44-finger NMOS mirror sinks the same ratios. I_X is
+taken from one NMOS finger into a 200-finger PMOS diode, and its copies of 98,
+28, 12, 8 and 5 fingers give the I_X / I_A ratios of the stage table.
+
+.. list-table:: benches/trim_dac.sp, ptat_bias as the reference
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - I_A,1 and I_A,3 at code 14 (uA)
+     - 48.7, 3.77
+     - 34.2, 2.64
+     - 72.0, 5.57
+   * - largest and smallest step
+     - 2.78%, 1.51%
+     - 2.78%, 1.51%
+     - 2.77%, 1.51%
+   * - span from code 16, down and up
+     - 30.7%, 28.8%
+     - 30.7%, 28.8%
+     - 30.7%, 28.7%
+   * - own supply current at code 14 (uA)
+     - 25.8
+     - 18.1
+     - 38.1
+
+The I_X column of that testbench was taken with a common I_X ratio of 1%,
+before the per-stage finger counts.
+
+Wire loads
+----------
+
+Schematics carry estimated wire loads as the kit's ``cparasitic`` to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net class
+     - Estimate
+   * - net between neighbouring devices of one group
+     - junctions only
+   * - net crossing a block, from one device group to another
+     - 10 fF
+   * - capacitor node of an integrator
+     - 10 fF
+   * - signal net between blocks
+     - 25 fF
+   * - bias or reference net between blocks
+     - 50 fF
+
+The nets inside a block carry their own loads. The nets between blocks carry
+theirs in ``foslogfilter``.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LPF peaking of 7.7 dB, step overshoot of 41%
+     - excess phase of the loop nodes and pickoffs adds up along the follow-the-leader chain
+     - phase-lead replica in every integrator
+   * - .noise aborted with "no data saved"
+     - a reduced save list before .noise
+     - the noise testbenches save every node
+   * - lone-integrator output with a large offset
+     - a sine switched on at time zero integrates to a DC term
+     - the integrator testbench starts its input as a cosine
+   * - pickoff copies 10% to 17% high
+     - plain copies sat 2 V higher in VSD than the diode
+     - wide-swing mirror with a shared VSD
+   * - integrator collector at 0.04 V at the 4.6 MHz peaks
+     - the wide-swing cascode gate left too little VSD
+     - weaker gate diode, VSD raised to 0.4 V
+   * - input pair VCE of 0.29 V at ff, 125 C, 3.0 V
+     - the cascode-gate turn-round mirror follows the supply
+     - cascode-gate resistor raised from 135 to 148 kohm
+   * - cutoff factor -1.3% at -40 C and +1.2% at 125 C
+     - the kit's delta-VBE rises faster than V_T, and the 7% rhigh share added to it
+     - rhigh share lowered to 1.6%
+   * - PTAT core stayed off on the supply ramp
+     - the sense device cut the injector before the npn conducted
+     - the sense device is a diode-side npn unit
+   * - start-up injector partly on at -40 C
+     - the pull-up outran the sense unit when cold
+     - pull-up lengthened to 0.3 / 120 um
+   * - PTAT mirror cascodes in triode at 125 C
+     - the cascode-gate diode was one eighth of a mirror unit
+     - diode widened to one third of a unit
+   * - ngspice found one point for ``ac lin 2``
+     - ngspice's lin sweep
+     - the trim search sweeps three points, 1 kHz to 4.6 MHz
+
+Missed rows
+-----------
+
+Each attempt names what changed, the figure at tt and the run that made it
+(signoff sim of the row's bench on the schematic).
+
+**dynamic_range** (at least 60 dB)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - first cut, LPF peaking 7.7 dB
+     - 53.1 dB (noise bench, tt)
+   * - 2
+     - phase-lead replicas, peaking removed
+     - 55.3 dB (noise bench, tt)
+
+The integrated output noise is 43 nA rms against the 25 nA that 60 dB needs at
+this signal. A .noise breakdown of attempt 2 gives the integrator loop devices
+about two thirds of the noise power (stage 1 alone a third), the trim_dac I_A
+sources and sinks of stage 1 about a fifth, and the pickoff copies most of the
+rest. The loop shot noise is set by the loop currents: at a fixed full scale,
+each halving of the noise power needs about twice the current of the stage
+that makes it, and the supply is already at 0.96 mA of the 1 mA limit.
+
+**thd** (at most -46 dB)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - first cut with phase-lead replicas
+     - -35.6 dB (thd bench, tt)
+
+The distortion is the third harmonic (1.6%). It falls only to 1.25% and 0.93%
+at 100 and 50 mVpp, so it is no weak cubic term. The lone stage 5 integrator
+gives -45.5 dB (benches/int5_thd.sp), and a class-AB half that runs down to a
+tenth of a microamp at the peaks has its loop-node poles far below the
+quiescent ones, which the phase lead does not follow.

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below has a failing case, a fix or the
+reason for none, and the test or run that covers it. The results are from
+ngspice runs of the schematic at the typical corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 39
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - Dynamic range near 49 to 52 dB, because the loop shot noise I_in v_n / V_T of integrator 1 was left out.
+     - serious
+     - Degenerated DC sink at the summing node, node scales s_1 = 4 and s_2 = 2, noise budgeted device by device.
+     - dynamic_range at every corner: 55.3 dB at tt, still missed (design notes, missed rows). benches/int1_noise.sp: 10.84 pA/sqrt(Hz) differential at 1 MHz from .noise against 9.29 from 2 q I_in (1 + r + sqrt(r)), a ratio of 1.17. Q3 and Q4 each add a sqrt(r) term, and 2 q I_in (1 + r + 2 sqrt(r)) gives 10.72, within 1%.
+   * - R2
+     - THD near -44.5 dB, because the base currents at the capacitor nodes of integrators 4 and 5 follow I_o1 + I_o2.
+     - serious
+     - Tracking base-current compensation or a lower internal scale, chosen on the integrator bench.
+     - thd at every corner: -35.6 dB at tt, missed. benches/int5_thd.sp, integrator 5 with its pickoff load at full scale: -45.5 dB at tt, -44.1 dB at slow_cold, -47.6 dB at fast_hot. A tracking base-current source tried on that bench moved it by 0.2 dB only, and half or double internal scale made it worse, so base current is not the main cause. The whole filter is worse still (design notes, missed rows).
+   * - R3
+     - A 10% area sigma per npn13G2 instance spreads the untrimmed cutoff by about 22% with single devices.
+     - serious
+     - 32 separate unit instances per loop device and per PTAT device; master current I_unit (36 + code).
+     - cutoff_trimmed with 8 samples at every corner and both temperature ends. At tt the 8 samples trimmed to codes 14 to 24 (sigma 3.2 codes) and gave 4.43 to 4.78 MHz over -40 and 125 C, inside 4.37 to 4.83 MHz.
+   * - R4
+     - I_X had the wrong sign, since base currents add loss.
+     - moderate
+     - I_X sourced into the capacitor nodes, its ratio set per stage for the temperature ends.
+     - benches/integrator.sp prints gain and loss at -40, 27 and 125 C at each corner (design notes, integrator).
+   * - R5
+     - Class-AB pins move in common mode at twice the signal frequency, so a converter with poor common-mode rejection adds HD2.
+     - moderate
+     - The datasheet states the pin range and a converter rejection of at least 41 dB at 2 MHz.
+     - A thd run with the two load halves mismatched by 1% is not built yet.
+   * - R6
+     - Input pair cascode gate tracking 2 VBE gave VCE of 0.28 V at fast_hot.
+     - moderate
+     - Cascode gate from the pair's emitter node plus one hv NMOS VGS.
+     - npn_vce row and the smallest VCE of the thd run. benches/input_stage.sp: pair VCE 0.36 V at fast_hot, 0.34 V at ff, 125 C and 3.0 V.
+   * - R7
+     - The start-up measure found nothing at slow_cold and timed the ramp at fast_hot.
+     - moderate
+     - Reference time from the ramp, VDD held after it, 10% band, clamped at 0.
+     - startup at every corner: 0 us at tt. The band is taken around the running core's expected current (second review, case 2).
+   * - R8
+     - Supply margin used up by the corrected fixed point and the HPF turnaround.
+     - moderate
+     - HPF replica straight to the pins through an npn cascode, supply table redone.
+     - supply_current: 0.962 mA at tt.
+   * - R9
+     - Integrator output headroom did not add up, and class-AB peaks raise the pickoff overdrive 3.7 times.
+     - moderate
+     - Output collector 0.3 V below its base allowed, pickoff overdrive 0.15 V or less at the 1 MHz peak.
+     - Every row at slow_cold, the smallest VCE of the thd run, and benches/pickoff.sp (overdrive 0.146 V at the stage 5 peak, worst corner).
+   * - R10
+     - rhigh cancels the rppd TC only at typical, and beta moves from 950 to 310 over temperature.
+     - minor
+     - rhigh share balanced between bcs and wcs, I_X ratio set for the extremes.
+     - cutoff_trimmed at -40 and 125 C at every corner. The kit's delta-VBE rises faster than V_T, so the balancing share is 1.6% (benches/bias.sp: cutoff factor within -0.36% over temperature at every corner).
+   * - R11
+     - Plan figures were off (summing node, integrator outputs, lowest LPF pin).
+     - minor
+     - Figures recomputed.
+     - The README's table of simulated operating points and results.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 24 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - A full-scale tone at 4.6 MHz drives integrators 1 and 2 to peaks of 330 and 267 uA, far past anything the 1 MHz rows exercise, and a full-scale trim tone could give a wrong code.
+     - serious
+     - Pickoffs sized for the 4.6 MHz peaks, a full-scale transient there at slow_cold, and a stated trim-tone amplitude checked against .ac.
+     - benches/pickoff.sp at those peaks: overdrive up to 0.63 V at fast_hot, copies still matched in triode, integrator collector 0.18 V above its base at worst. The full-scale 4.6 MHz transient of the whole filter and the trim-tone check are not built yet and stand in the pending list.
+   * - 2
+     - A start-up bench that compares the current with the run's own final value passes a core that never starts, and reads 0 for an overshoot that settles late.
+     - serious
+     - Compare with the running core's expected current and time the last entry into the band.
+     - benches/startup.sp takes the expected current from the PTAT law on a replica of the same kit resistors, times the last entry into the band and prints 1000 when the final current is outside it. With the injector removed the figure is 1000 at tt and slow_cold.
