@@ -12,11 +12,12 @@ The filter is current mode. A differential current is carried as two sourced
 or sunk currents, one per half, on top of a common-mode current. Integrator ``k``
 is fed by a PMOS pickoff copy of integrator ``k-1`` at graph level, so every
 copy out of node ``k`` carries ``1/s_k`` of that node's current. With node
-scales ``s_1 = 4``, ``s_2 = 2`` and ``s_3 = s_4 = s_5 = 1`` the loop currents are
+scales ``s_1 = 3``, ``s_2 = 2`` and ``s_3 = s_4 = s_5 = 1`` the loop currents are
 ``I_A,k = b_k s_k I_unit`` with ``I_unit = 2 pi 4.6 MHz C V_T = 3.74 uA`` at
-``C = 5 pF``.
+``C = 5 pF``. trim_dac lifts every I_A by 5% over these figures, because the
+junctions of the output devices add to each 5 pF capacitor node.
 
-.. list-table:: Nominal currents per half at code 14, typical corner
+.. list-table:: Nominal currents per half at code 14, typical corner, before the 5% lift
    :header-rows: 1
 
    * - Integrator
@@ -28,44 +29,44 @@ scales ``s_1 = 4``, ``s_2 = 2`` and ``s_3 = s_4 = s_5 = 1`` the loop currents ar
      - pickoff copy ratio
    * - 1
      - 3.2361
-     - 4
-     - 48.4
+     - 3
+     - 36.3
      - 46
-     - 47
-     - 1/4
+     - 41
+     - 1/3
    * - 2
      - 1.6180
      - 2
      - 12.1
-     - 11.8
-     - 12
+     - 13.6
+     - 12.8
      - 1/2
    * - 3
      - 1.0000
      - 1
      - 3.74
-     - 6.0
-     - 4.7
+     - 6.4
+     - 4.9
      - 1
    * - 4
      - 0.6180
      - 1
      - 2.31
-     - 4.7
-     - 3.3
+     - 4.9
+     - 3.4
      - 1
    * - 5
      - 0.3090
      - 1
      - 1.16
-     - 3.3
+     - 3.4
      - 2.0
      - 1
 
 Ports
 -----
 
-.. list-table:: integrator
+.. list-table:: integrator (parameter ``lead``: total Nx of the phase-lead replica)
    :header-rows: 1
 
    * - Port
@@ -90,7 +91,7 @@ Ports
      - supply
      -
 
-.. list-table:: pickoff (parameter ``ratio``: 4, 2 or 1)
+.. list-table:: pickoff (parameter ``ratio``: 3, 2 or 1)
    :header-rows: 1
 
    * - Port
@@ -208,5 +209,5 @@ Port order of trim_dac: ``iref trim4 trim3 trim2 trim1 trim0``, then
 ``ix1p ix1n`` to ``ix5p ix5n``, then ``vdd vss``.
 
 The master current is ``I_unit (36 + code)`` scaled, so every output moves by the
-same ratio between codes. Code 14 gives the currents of the table above at the
-typical corner.
+same ratio between codes. Code 14 gives the currents of the table above, with
+the 5% lift, at the typical corner.

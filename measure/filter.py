@@ -28,9 +28,14 @@ def fixture(path=FIXTURE):
     return re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', absolute, path.read_text())
 
 
+# ngspice falls back to a transient operating point that can run for hours on this netlist; a short one
+# makes a failed operating point fail the run at once
+QUICK_FAILURE = "optran 1 1 1 1n 2n 0"
+
+
 def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE):
     return "\n".join([title, spice.header_text(), fixture(fixture_path), *sources,
-                      ".control", "set wr_singlescale", *control, ".endc", ".end", ""])
+                      ".control", QUICK_FAILURE, "set wr_singlescale", *control, ".endc", ".end", ""])
 
 
 def corner():
