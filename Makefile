@@ -23,3 +23,9 @@ sweeps:
 
 clean:
 	rm -rf build spec
+
+BLOCK_BENCHES := integrator int1_noise int5_thd input_stage pickoff output_mirror bias trim_dac
+
+.PHONY: blocks
+blocks:
+	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done

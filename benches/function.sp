@@ -9,9 +9,10 @@ vinnb sna 0 dc {vicm} sin({vicm} -25m 18.4meg)
 
 .control
 set wr_singlescale
-option method=gear reltol=1e-4
+option method=gear
 save v(lpp) v(lpn)
-tran 1n 9.347826u 5u
+* the step puts exactly 4000 samples on two periods of 460 khz
+tran 1.0869565n 9.3478261u 5u
 let lpfdiff = v(lpp) - v(lpn)
 linearize lpfdiff
 wrdata twotone.txt lpfdiff

@@ -6,7 +6,7 @@ vinp sp 0 dc {vicm} pwl(0 {vicm} 1u {vicm} 1.001u {vicm+0.025})
 vinn sn 0 dc {vicm} pwl(0 {vicm} 1u {vicm} 1.001u {vicm-0.025})
 
 .control
-option method=gear reltol=1e-4
+option method=gear
 save v(lpp) v(lpn)
 tran 1n 6u
 let lpfdiff = v(lpn) - v(lpp)

@@ -80,12 +80,21 @@ instances are written by ``scripts/integrator_cells.py``.
      - 1.29
      - -17.4
 
-These figures were taken before the phase-lead replica below was added. I_X
-is chosen per stage so that the net loss at -40 C and at 125 C is equal and
-opposite, which leaves between -0.02% and -0.09% of I_A at 27 C. The
-measured base-current loss is only 0.15% to 0.93% of I_A, below the
-4 sqrt(r) / beta estimate, because beta at these current densities is higher
-than the card's figure. trim_dac sets the ratios with finger counts.
+These figures were taken with the first node scale of 4 (I_A,1 = 48.4 uA),
+before the phase-lead replica below was added and before I_X was lowered. The
+measured base-current loss is 0.15% to 0.93% of I_A, below the 4 sqrt(r) / beta
+estimate, because beta at these current densities is higher than the card's
+figure.
+
+I_X was first set per stage so that the net loss at -40 C and at 125 C was
+equal and opposite, which left each integrator slightly unlossy at 27 C and
+more so at -40 C, where beta is highest. A pole in the right half plane in
+every stage made the operating point of the whole filter hard to find (see the
+design failures). I_X is now 0.13%, 0.15%, 0.19%, 0.25% and 0.25% of I_A for
+stages 1 to 5, under half of each stage's base-current loss at 27 C, so every
+integrator stays lossy. The loss this leaves is below 0.5% of each stage's
+unity-gain frequency, which moves the response near cutoff by less than the
+trim step.
 
 .. list-table:: benches/integrator.sp, third stage (I_A = 3.74 uA)
    :header-rows: 1
@@ -106,8 +115,10 @@ than the card's figure. trim_dac sets the ratios with finger counts.
 A negative loss is a pole in the right half plane, which is harmless inside the
 filter loop. The unity-gain frequency is 9% to 10% below I_A / (2 pi C V_T) at
 every stage: the junctions of the 64 output and copy units add about 0.4 pF to
-each capacitor node, and the card's ideality is 1.018. The trim absorbs it,
-so the typical die trims near code 17 rather than 14. With PTAT bias the
+each capacitor node, and the card's ideality is 1.018. trim_dac lifts every I_A
+by 5% (a 42-finger master diode against 44-finger copies), which puts the
+nominal die near code 16. A 10% lift would have centred it at code 14 but took
+the supply to 1.016 mA. With PTAT bias the
 unity-gain frequency falls by 3.6% from -40 to 125 C, which the cutoff
 budget's 0.8% line for base current and ideality does not cover. The
 trimmed-cutoff runs below show what is left of it in the whole filter.
@@ -181,7 +192,11 @@ to these runs:
 
 The replica also adds ``lead / 32`` of the input common mode to every copy
 downstream, so stage 1 costs most. The chosen set is 4, 6, 5, 4, 4, which
-keeps the supply under 1 mA. The step overshoot fell from 41% to 9.2%.
+keeps the supply under 1 mA. The step overshoot fell from 41% to 9.2%. The
+first node scale was then lowered from 4 to 3 and the trim centre lifted by 5%
+(next section), after which the same set gives a -3 dB point of 4.60 MHz at
+code 16, 0.01 dB of peaking, a largest shape error of 0.52 dB and 0.975 mA
+(the same .ac testbench).
 
 Signal path
 -----------
@@ -234,6 +249,9 @@ is one unit of each. The cascode gate comes from a weak PMOS diode and a long
 hv NMOS sink driven from vcas1 (about 0.5 uA), so mirror and copies share one
 VSD of about 0.4 V and do not follow the supply or the load. The 36 um unit
 holds 0.15 V of overdrive at stage 5's 36 uA peak at 1 MHz.
+
+The table was taken with ratio 4 for stage 1, before the first node scale
+became 3.
 
 .. list-table:: benches/pickoff.sp, tt
    :header-rows: 1
@@ -339,10 +357,11 @@ step too small, which is also no pass.
 **trim_dac.** iref feeds a diode of 40 hv NMOS units. The master current is 36
 fixed units plus 16, 8, 4, 2 and 1 switched units, each with its own hv NMOS
 switch, the fixed ones held on so that every unit sees the same drain. The
-master drives a 44-finger hv PMOS diode whose copies of 168, 42, 13, 8 and 4
-fingers source I_A, and a 44-finger NMOS mirror sinks the same ratios. I_X is
-taken from one NMOS finger into a 200-finger PMOS diode, and its copies of 98,
-28, 12, 8 and 5 fingers give the I_X / I_A ratios of the stage table.
+master drives a 42-finger hv PMOS diode whose 44-finger copy feeds the sink
+mirror and whose copies of 126, 42, 13, 8 and 4 fingers source I_A, and a
+44-finger NMOS mirror sinks the same ratios. I_X is taken from one NMOS finger
+into a 200-finger PMOS diode, and its copies of 33, 13, 5, 4 and 2 fingers give
+the I_X / I_A ratios of the integrator section.
 
 .. list-table:: benches/trim_dac.sp, ptat_bias as the reference
    :header-rows: 1
@@ -368,8 +387,8 @@ taken from one NMOS finger into a 200-finger PMOS diode, and its copies of 98,
      - 18.1
      - 38.1
 
-The I_X column of that testbench was taken with a common I_X ratio of 1%,
-before the per-stage finger counts.
+That testbench was run with the first design of the cell: a 44-finger master,
+168 fingers for I_A,1 and a common I_X ratio of 1%.
 
 Wire loads
 ----------
@@ -434,6 +453,24 @@ Design failures
    * - PTAT mirror cascodes in triode at 125 C
      - the cascode-gate diode was one eighth of a mirror unit
      - diode widened to one third of a unit
+   * - whole-filter operating point not found in the trim search at -40 C with mismatch, at tt
+     - I_X above the base-current loss put a pole in the right half plane in every stage
+     - I_X lowered under half of the base-current loss, so every integrator is lossy
+   * - whole-filter operating point not found at the fast process at 27 C and 3.3 V (the trim search of the fast_hot rows), with or without I_X
+     - not found yet; gmin and source stepping fail and the transient fallback runs for hours. A 10 Gohm shunt at every node converges, but moves the response by 0.1 to 0.3 dB at tt
+     - open; the trim search now stops at once on a lost operating point and the rows stand in the pending list
+   * - two-tone and step transients of the whole filter lost their operating point at tt
+     - reltol = 1e-4 in those decks
+     - the default reltol; method = gear kept for the transient
+   * - two-tone separation gave no value at slow_cold and fast_hot
+     - the 1 ns step did not put a whole number of 18.4 MHz periods in the window
+     - a step of 4.3478 us / 4000
+   * - trimmed cutoff at slow_cold and 125 C of 4.29 to 4.48 MHz, two samples at code 31
+     - the whole filter loses about 4% of cutoff from -40 to 125 C, which the PTAT law does not follow, and the slow corner needs codes near the top
+     - open; the temperature coefficient of the PTAT resistor can absorb the slope
+   * - 32-code trim sweep without a value at tt and slow_cold
+     - the operating point is lost at one of the codes
+     - open
    * - ngspice found one point for ``ac lin 2``
      - ngspice's lin sweep
      - the trim search sweeps three points, 1 kHz to 4.6 MHz
@@ -459,6 +496,11 @@ Each attempt names what changed, the figure at tt and the run that made it
      - phase-lead replicas, peaking removed
      - 55.3 dB (noise bench, tt)
 
+After those attempts the first node scale was lowered from 4 to 3 to hold the
+supply under 1 mA with the lifted trim centre, which cost 1.1 dB: 54.2 dB at
+tt, 55.5 dB at slow_cold and 52.9 dB at fast_hot (signoff run at commit
+cdf2656).
+
 The integrated output noise is 43 nA rms against the 25 nA that 60 dB needs at
 this signal. A .noise breakdown of attempt 2 gives the integrator loop devices
 about two thirds of the noise power (stage 1 alone a third), the trim_dac I_A
@@ -478,9 +520,18 @@ that makes it, and the supply is already at 0.96 mA of the 1 mA limit.
    * - 1
      - first cut with phase-lead replicas
      - -35.6 dB (thd bench, tt)
+   * - 2
+     - a standing 5 uA added to each input of the output mirror, to keep its low-current half fast (a copy of the top level on the thd testbench, not kept)
+     - THD 1.62%, no change (-35.8 dB)
 
 The distortion is the third harmonic (1.6%). It falls only to 1.25% and 0.93%
 at 100 and 50 mVpp, so it is no weak cubic term. The lone stage 5 integrator
-gives -45.5 dB (benches/int5_thd.sp), and a class-AB half that runs down to a
-tenth of a microamp at the peaks has its loop-node poles far below the
-quiescent ones, which the phase lead does not follow.
+gives -45.5 dB (benches/int5_thd.sp). Inside the loop, distortion at 1 MHz is
+suppressed by the forward gain of the chain, and a tap-by-tap analysis of the
+same run shows the third harmonic growing towards the summing node, so the
+source sits where the loop does not correct it: in the paths that differ
+between the fed-back copies and the output, or in the input stage. Attempt 2
+rules out the slow low-current half of the output mirror. The next attempts
+are a lone run of the input stage with its summing-node load in the filter's
+operating point and a run with the last pickoff's next copy replaced by a
+second feedback-type copy.

@@ -19,17 +19,17 @@ ngspice runs of the schematic at the typical corner unless a corner is named.
      - Dynamic range near 49 to 52 dB, because the loop shot noise I_in v_n / V_T of integrator 1 was left out.
      - serious
      - Degenerated DC sink at the summing node, node scales s_1 = 4 and s_2 = 2, noise budgeted device by device.
-     - dynamic_range at every corner: 55.3 dB at tt, still missed (design notes, missed rows). benches/int1_noise.sp: 10.84 pA/sqrt(Hz) differential at 1 MHz from .noise against 9.29 from 2 q I_in (1 + r + sqrt(r)), a ratio of 1.17. Q3 and Q4 each add a sqrt(r) term, and 2 q I_in (1 + r + 2 sqrt(r)) gives 10.72, within 1%.
+     - dynamic_range at every corner: 54.2 dB at tt, still missed (design notes, missed rows). benches/int1_noise.sp: 10.84 pA/sqrt(Hz) differential at 1 MHz from .noise against 9.29 from 2 q I_in (1 + r + sqrt(r)), a ratio of 1.17. Q3 and Q4 each add a sqrt(r) term, and 2 q I_in (1 + r + 2 sqrt(r)) gives 10.72, within 1%.
    * - R2
      - THD near -44.5 dB, because the base currents at the capacitor nodes of integrators 4 and 5 follow I_o1 + I_o2.
      - serious
      - Tracking base-current compensation or a lower internal scale, chosen on the integrator bench.
-     - thd at every corner: -35.6 dB at tt, missed. benches/int5_thd.sp, integrator 5 with its pickoff load at full scale: -45.5 dB at tt, -44.1 dB at slow_cold, -47.6 dB at fast_hot. A tracking base-current source tried on that bench moved it by 0.2 dB only, and half or double internal scale made it worse, so base current is not the main cause. The whole filter is worse still (design notes, missed rows).
+     - thd at every corner: -35.8 dB at tt, missed. benches/int5_thd.sp, integrator 5 with its pickoff load at full scale: -45.5 dB at tt, -44.1 dB at slow_cold, -47.6 dB at fast_hot. A tracking base-current source tried on that bench moved it by 0.2 dB only, and half or double internal scale made it worse, so base current is not the main cause. The whole filter is worse still (design notes, missed rows).
    * - R3
      - A 10% area sigma per npn13G2 instance spreads the untrimmed cutoff by about 22% with single devices.
      - serious
      - 32 separate unit instances per loop device and per PTAT device; master current I_unit (36 + code).
-     - cutoff_trimmed with 8 samples at every corner and both temperature ends. At tt the 8 samples trimmed to codes 14 to 24 (sigma 3.2 codes) and gave 4.43 to 4.78 MHz over -40 and 125 C, inside 4.37 to 4.83 MHz.
+     - cutoff_trimmed with 8 samples at every corner and both temperature ends. At tt the 8 samples trimmed to codes 13 to 21 and gave 4.42 to 4.77 MHz over -40 and 125 C, inside 4.37 to 4.83 MHz. At slow_cold they trimmed to codes 24 to 31 and fell to 4.29 MHz at 125 C, and at fast_hot the search found no operating point, so the row is open.
    * - R4
      - I_X had the wrong sign, since base currents add loss.
      - moderate
@@ -54,7 +54,7 @@ ngspice runs of the schematic at the typical corner unless a corner is named.
      - Supply margin used up by the corrected fixed point and the HPF turnaround.
      - moderate
      - HPF replica straight to the pins through an npn cascode, supply table redone.
-     - supply_current: 0.962 mA at tt.
+     - supply_current: 0.975 mA at tt.
    * - R9
      - Integrator output headroom did not add up, and class-AB peaks raise the pickoff overdrive 3.7 times.
      - moderate

@@ -2,6 +2,9 @@ import sys
 
 from . import filter, spice, trim
 
+# a search takes about two minutes on a loaded machine; one that has lost its operating point runs for hours
+SEARCH_MINUTES = 5
+
 
 def search_and_measure(control_after, fixture_path=filter.FIXTURE, title="trim search"):
     """The tester's search at 27 C and 3.3 V, then the caller's lines at the same die, in one run."""
@@ -12,7 +15,7 @@ def search_and_measure(control_after, fixture_path=filter.FIXTURE, title="trim s
         'echo "code = $trim_final"',
         f"option temp = {temp}", f"alter vsupply dc = {vdd}",
         "let trial = $trim_final", *trim.pins_control("trial", vdd), *control_after]
-    text = spice.run(filter.deck(title, control, fixture_path=fixture_path), filter.folder(), "search")
+    text = spice.run(filter.deck(title, control, fixture_path=fixture_path), filter.folder(), "search", minutes=SEARCH_MINUTES)
     found = spice.values(text, ["search_low", "search_low_drop", "search_high", "search_high_drop", "code"])
     expected = trim.closest(found["search_low"], found["search_low_drop"], found["search_high"], found["search_high_drop"])
     if expected != found["code"]:

@@ -1,0 +1,74 @@
+# foslogfilter
+
+foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-alias filter macro in IHP SG13G2 for a motor-drive current-sense chip. It sits between the shunt amplifier and a 20 MS/s converter, takes a differential voltage and delivers simultaneous low-pass and high-pass current outputs. Its 4.6 MHz cutoff is trimmed in production by a 5-bit code, on a 3.0 to 3.6 V supply from -40 to 125 C. Five modified Seevinck class-AB integrators on npn13G2 translinear loops, each with two grounded 5 pF cap_cmim and no resistors, form a follow-the-leader feedback filter.
+
+```
+ inp, inn ──► input_stage ──► summing node ◄── feedback copies, crossed, 1/s_k ──────────────┐
+ (50 ohm)    (rppd-degenerated  │                                                              │
+              npn pair, fold)   ├─► int1 ─► pickoff ─► int2 ─► pickoff ─► ... ─► int5 ─► pickoff ─► output_mirror ─► lpp, lpn
+                                └─► hpf_output (quarter-scale replica of the int1 input) ──────────────────────────► hpp, hpn
+ trim4..trim0 ─► trim_dac ◄── ptat_bias ──► cascode biases
+                   └─► I_A and I_X of each integrator half
+```
+
+## Results
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| cutoff_trimmed, 8 samples, -40 and 125 C | 4.37 to 4.83 MHz | 4.42 to 4.77 | 4.29 to 4.74 | no operating point | open |
+| trim_monotonic, trim_step | 1, at most 3% | no value | no value | 1, 2.94% | open |
+| trim_span_down, trim_span_up | at least 25% each | no value | no value | 32.2%, 30.2% | open |
+| lpf_stopband at 18.4 MHz | at least 45 dB | 59.6 | 58.9 | 60.3 | met |
+| hpf_stopband at 1.15 MHz | at least 45 dB | 60.5 | 61.5 | 59.8 | met |
+| thd at 1 MHz, 200 mVpp | at most -46 dB | -35.8 | -34.8 | -37.6 | open |
+| dynamic_range, an estimate from .noise | at least 60 dB | 54.2 | 55.5 | 52.9 | open |
+| supply_current | at most 1 mA | 0.975 | | | met |
+| startup | at most 5 us | 0 | 0 | 0 | met |
+| npn_vce | at most 1.5 V | 1.13 | 1.18 | 1.16 | met |
+| filter_typical, filter_corners | at least 40 dB | 62.1 (a) | | | met at tt |
+| step_overshoot | at most 20% | 10.1 (a) | 8.8 | 12.2 | met |
+| model_cutoff, trim_by_model | 2%, 4.37 to 4.83 MHz | | | | not built |
+| hpf_cutoff, bpf1_peak to bpf4_peak (reported) | | 4.60; 5.28, 4.77, 4.40, 4.01 MHz | | | |
+| LPF offset at code 16 (taps bench) | | 0.27 uA | -0.001 uA | 0.000 uA | |
+
+Every figure is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step --corner tt` after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
+
+The full sign-off run at commit cdf2656 took 47 minutes on 8 cores, 30 of them spent waiting for the fast_hot trim searches that never converged. Those searches now stop after 5 minutes.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make main` | the typical-corner benches of the whole filter, one after another, with `signoff sim`; each prints its figures and leaves `spec/table.md` |
+| `make test` | what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the pending list |
+
+`make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | |
+| inp, inn | input | differential voltage, common mode 1.65 V, 200 mVpp differential full scale |
+| lpp, lpn | output | LPF currents, sinking, class AB, 36 uA peak differential at full scale |
+| hpp, hpn | output | HPF currents at one quarter of the LPF scale, sinking |
+| trim4 to trim0 | input | static trim code, VDD-level CMOS, code 0 slowest, trim4 the MSB |
+
+Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1 pF. The outputs are class AB, so the common mode of each pair moves at twice the signal frequency (about 20 mV at full scale). The converter must reject common mode by at least 41 dB at 2 MHz to keep that term 10 dB under the THD limit.
+
+## Trim
+
+The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`).
+
+## Layout
+
+No block is drawn yet. The drawn core will be `integrator_core`: the common-centroid quad of input and I_A diodes (32 unit npn13G2 each) and its two matched 5 pF capacitors.
+
+## Documents
+
+- doc/blocks.rst: block ports and nominal currents
+- doc/design_notes.rst: sizes, design failures with cause and fix, and every attempt at a missed row
+- doc/design_review.rst: the review findings and the runs that cover them
