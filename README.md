@@ -25,15 +25,15 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | supply_current | at most 1 mA | 0.975 | | | met |
 | startup | at most 5 us | 0 | 0 | 0 | met |
 | npn_vce | at most 1.5 V | 1.13 | 1.18 | 1.16 | met |
-| filter_typical, filter_corners | at least 40 dB | 62.1 (a) | | | met at tt |
+| filter_typical, filter_corners | at least 40 dB | 62.1 (a) | 69.7 (a) | 53.5 (a) | met |
 | step_overshoot | at most 20% | 10.1 (a) | 8.8 | 12.2 | met |
 | model_cutoff, trim_by_model | 2%, 4.37 to 4.83 MHz | | | | not built |
 | hpf_cutoff, bpf1_peak to bpf4_peak (reported) | | 4.60; 5.28, 4.77, 4.40, 4.01 MHz | | | |
 | LPF offset at code 16 (taps bench) | | 0.27 uA | -0.001 uA | 0.000 uA | |
 
-Every figure is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step --corner tt` after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
+Every figure is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step` at each corner after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
 
-The full sign-off run at commit cdf2656 took 47 minutes on 8 cores, 30 of them spent waiting for the fast_hot trim searches that never converged. Those searches now stop after 5 minutes.
+`.ci/run` on a fresh clone of commit b561c7c took 46 minutes on 8 cores and ended in SIGNOFF OPEN, with 8 of the 17 rows met and every other item in the pending list. The spec check took 38 minutes of it, most of them in trim searches and trim sweeps that lose their operating point and run to their time bounds.
 
 ## Commands
 
