@@ -458,7 +458,7 @@ Design failures
      - I_X lowered under half of the base-current loss, so every integrator is lossy
    * - whole-filter operating point not found at the fast process at 27 C and 3.3 V (the trim search of the fast_hot rows), with or without I_X
      - not found yet; gmin and source stepping fail and the transient fallback runs for hours. A 10 Gohm shunt at every node converges, but moves the response by 0.1 to 0.3 dB at tt
-     - open; the trim search now stops at once on a lost operating point and the rows stand in the pending list
+     - open; a search that loses its operating point is ended after 5 minutes and the rows stand in the pending list
    * - two-tone and step transients of the whole filter lost their operating point at tt
      - reltol = 1e-4 in those decks
      - the default reltol; method = gear kept for the transient

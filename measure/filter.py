@@ -28,8 +28,8 @@ def fixture(path=FIXTURE):
     return re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', absolute, path.read_text())
 
 
-# ngspice falls back to a transient operating point that can run for hours on this netlist; a short one
-# makes a failed operating point fail the run at once
+# ngspice falls back to a transient operating point that can run for hours on this netlist; this shortens
+# that fallback, and the caller's time bound ends a run that still does not converge
 QUICK_FAILURE = "optran 1 1 1 1n 2n 0"
 
 
