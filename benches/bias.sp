@@ -28,7 +28,8 @@ foreach t 27 -40 125
   let iref_ua = vmref#branch * 1e6
   let ibin_ua = vmbin#branch * 1e6
   let idd_ua = -vsup#branch * 1e6 - iref_ua - ibin_ua
-  let vt = 1.380649e-23 * ($t + 273.15) / 1.602176634e-19
+  * the card's ideality drifts by tnf = 1.5e-4 per k, and the integrator gain goes as i / (n vt)
+  let vt = 1.380649e-23 * ($t + 273.15) / 1.602176634e-19 * (1 + 1.5e-4 * ($t - 27))
   echo "temp = $t"
   print iref_ua ibin_ua idd_ua vcas1 vcas2 vbcas v(iref) v(ibin)
   if $t = 27

@@ -41,3 +41,6 @@ vtrim1 drive1 0 {vdd*bit1}
 rtrim1 drive1 trim1 1k
 vtrim0 drive0 0 {vdd*bit0}
 rtrim0 drive0 trim0 1k
+
+* starting point of the operating point, one set per corner
+.include benches/nodeset.sp

@@ -8,6 +8,8 @@ vinna sn sna sin(0 -25m 460k)
 vinnb sna 0 dc {vicm} sin({vicm} -25m 18.4meg)
 
 .control
+* a failed operating point ends the run at once, with no transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 option method=gear
 save v(lpp) v(lpn)

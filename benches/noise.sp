@@ -5,6 +5,8 @@ vinp sp 0 dc {vicm} ac 0.5
 vinn sn 0 dc {vicm} ac 0.5 180
 
 .control
+* a failed operating point ends the run at once, with no transient fallback
+optran 1 1 1 0 0 0
 ac lin 3 1meg 1.1meg
 let gain = mag(v(lpp) - v(lpn))
 let signal = gain[0] * 0.1 / sqrt(2)

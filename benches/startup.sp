@@ -22,15 +22,15 @@ xcw5 ibin 0 cparasitic c=50f
 
 * core resistor replica at the core voltage
 vrep rep 0 55m
-xrp rep rm 0 rppd w=1u l=41.6u b=0
-xrh rm 0 0 rhigh w=4u l=0.4u b=0
+xrp rep rm 0 rppd w=1u l=36.1u b=0
+xrh rm 0 0 rhigh w=4u l=4.45u b=0
 
 * die temperature for the thermal voltage
 btemp tdie 0 v=temper
 rtemp tdie 0 1meg
 
 .control
-save vdd vsup#branch vmref#branch vmbin#branch vrep#branch tdie
+save vdd vsup#branch vmref#branch vmbin#branch vrep#branch tdie @n.xbias.xmsi.nsg13_hv_nmos[ids] @n.xbias.xmn1.nsg13_hv_nmos[ids]
 tran 20n 150u 0 100n
 
 * the output carries two core units
@@ -39,15 +39,25 @@ let rcore = 55m / (-vrep#branch)
 let expected = 2 * vt * ln(8) / rcore
 let ratio = vmref#branch / expected
 let deviation = abs(ratio - 1)
+let injector = @n.xbias.xmsi.nsg13_hv_nmos[ids]
+* the picoamp keeps the share finite while the core is off
+let share = injector / (@n.xbias.xmn1.nsg13_hv_nmos[ids] + 1p)
+
+* started means within 10% of the ptat law with the injector under 1% of the core current
+let band = deviation / 0.1
+let off = share / 0.01
+let worst = band + (off - band) * (off gt band)
 let last = length(ratio) - 1
 let expected_ua = expected[last] * 1e6
 let final_ua = vmref#branch[last] * 1e6
+let injector_na = injector[last] * 1e9
+let injector_share_pct = share[last] * 100
 let tref = 100u * 3.0 / v(vdd)[last]
 
 let t_start_us = 1000
-if deviation[last] < 0.1
+if worst[last] < 1
   let t_in_band = -1
-  meas tran t_in_band when deviation=0.1 cross=last
+  meas tran t_in_band when worst=1 cross=last
   if t_in_band < 0
     let t_in_band = 0
   end
@@ -59,6 +69,8 @@ end
 
 echo "expected_ua = $&expected_ua"
 echo "final_ua = $&final_ua"
+echo "injector_na = $&injector_na"
+echo "injector_share_pct = $&injector_share_pct"
 echo "t_start_us = $&t_start_us"
 
 * own supply current once settled, outputs excluded

@@ -6,6 +6,8 @@ vinp sp 0 dc {vicm} pwl(0 {vicm} 1u {vicm} 1.001u {vicm+0.025})
 vinn sn 0 dc {vicm} pwl(0 {vicm} 1u {vicm} 1.001u {vicm-0.025})
 
 .control
+* a failed operating point ends the run at once, with no transient fallback
+optran 1 1 1 0 0 0
 option method=gear
 save v(lpp) v(lpn)
 tran 1n 6u

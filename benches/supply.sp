@@ -6,6 +6,8 @@ vinp sp 0 {vicm}
 vinn sn 0 {vicm}
 
 .control
+* a failed operating point ends the run at once, with no transient fallback
+optran 1 1 1 0 0 0
 option method=gear reltol=1e-4
 tran 20n 40u
 meas tran idd avg i(vsupply) from=30u to=40u

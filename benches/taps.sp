@@ -5,6 +5,8 @@ vinp sp 0 dc {vicm} ac 0.5
 vinn sn 0 dc {vicm} ac 0.5 180
 
 .control
+* a failed operating point ends the run at once, with no transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 op
 let lpf_offset_ua = (v(lpn) - v(lpp)) / 4k * 1e6

@@ -9,10 +9,14 @@ xmc2 pg vcp p2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * delta-vbe core
 xmn1 ng ng vb vss sg13_hv_nmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; sets the gate of the core cascodes
 xmn2 pg ng c2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; holds the wide collector at one vbe
-xq1_0 vb vb vss vss npn13G2 Nx=1 selft=0 ; unit devices average the area mismatch, no self-heating at these currents
+xq1_0 vb vb vss vss npn13G2 Nx=1 selft=0 ; 8:64 units lower the area term of the untrimmed spread, no self-heating at these currents
 xq1_1 vb vb vss vss npn13G2 Nx=1 selft=0
 xq1_2 vb vb vss vss npn13G2 Nx=1 selft=0
 xq1_3 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_4 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_5 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_6 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_7 vb vb vss vss npn13G2 Nx=1 selft=0
 xq2_0 c2 vb e2 vss npn13G2 Nx=1 selft=0 ; eight times the diode side
 xq2_1 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_2 c2 vb e2 vss npn13G2 Nx=1 selft=0
@@ -45,14 +49,50 @@ xq2_28 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_29 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_30 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_31 c2 vb e2 vss npn13G2 Nx=1 selft=0
-xrp e2 rm vss rppd w=1u l=41.6u b=0 ; sets 5 ua from the kit's delta-vbe of 55 mv
-xrh rm vss vss rhigh w=4u l=0.4u b=0 ; 1.6% share balances the -40 and 125 c residuals of bcs and wcs
+xq2_32 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_33 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_34 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_35 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_36 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_37 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_38 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_39 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_40 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_41 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_42 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_43 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_44 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_45 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_46 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_47 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_48 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_49 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_50 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_51 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_52 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_53 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_54 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_55 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_56 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_57 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_58 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_59 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_60 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_61 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_62 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2_63 c2 vb e2 vss npn13G2 Nx=1 selft=0
+xrp e2 rm vss rppd w=1u l=36.1u b=0 ; with rhigh, 10.93 kohm for 5 ua from the delta-vbe of 55 mv
+xrh rm vss vss rhigh w=4u l=4.45u b=0 ; 14.5% share, its negative tc leaves the ideality drift in i_a to cancel the same drift in the integrator
 
 * pmos cascode gate
-xq3_0 c3 vb vss vss npn13G2 Nx=1 selft=0
+xq3_0 c3 vb vss vss npn13G2 Nx=1 selft=0 ; the core density at the 5 ua of a mirror unit
 xq3_1 c3 vb vss vss npn13G2 Nx=1 selft=0
 xq3_2 c3 vb vss vss npn13G2 Nx=1 selft=0
 xq3_3 c3 vb vss vss npn13G2 Nx=1 selft=0
+xq3_4 c3 vb vss vss npn13G2 Nx=1 selft=0
+xq3_5 c3 vb vss vss npn13G2 Nx=1 selft=0
+xq3_6 c3 vb vss vss npn13G2 Nx=1 selft=0
+xq3_7 c3 vb vss vss npn13G2 Nx=1 selft=0
 xmn3 vcp ng c3 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmb vcp vcp vdd vdd sg13_hv_pmos w=2u l=6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u ; a third of a mirror unit, about 0.7 vov across the mirror device
 
@@ -93,7 +133,8 @@ xmcibin1 ibin vcp pibin1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u
 * the pull-up keeps a fraction of a microamp flowing, and the sense device holds the
 * injector gate near vss once the diode side conducts
 xmsu su vss vdd vdd sg13_hv_pmos w=0.3u l=120u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; below 0.4 ua at ff and -40 c
-xqss su vb vss vss npn13G2 Nx=1 selft=0 ; one diode unit, twice the pull-up when running cold, adds little base current to the core
+xqss_0 su vb vss vss npn13G2 Nx=1 selft=0 ; two diode units, about twice the pull-up when running cold at ff and 3.6 v
+xqss_1 su vb vss vss npn13G2 Nx=1 selft=0
 xmsi vdd su ng vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; injects into the diode side while the core is off
 
 * wire loads

@@ -6,16 +6,34 @@ from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "filter_fixture.sp"
+NODESETS = ROOT / "benches" / "nodeset"
 AC_INPUT = ["vinp sp 0 dc {vicm} ac 0.5", "vinn sn 0 dc {vicm} ac 0.5 180"]
 LPF = "v(lpp)-v(lpn)"
 HPF = "v(hpp)-v(hpn)"
+NODESET = re.compile(r'(?m)^\.include\s+"?benches/nodeset\.sp"?\s*$')
+
+# a failed operating point ends after newton, gmin and source stepping; the transient fallback is off
+# because on this netlist it runs for as long as the run is allowed
+QUICK_FAILURE = "optran 1 1 1 0 0 0"
 
 
-def fixture(path=FIXTURE):
-    """The fixture with its includes made absolute, so that a deck runs from any folder."""
+def nodeset_file(corner, temp, vdd):
+    """The generated starting point of one corner at one temperature and supply."""
+    return NODESETS / f"{corner}_{temp:g}c_{vdd:g}v.sp"
+
+
+def fixture(path=FIXTURE, nodeset=None):
+    """The fixture with its includes made absolute, so that a deck runs from any folder. nodeset is a file that
+    replaces the fixture's own starting point, or False for none, when the operating point starts from ngspice's
+    own guess."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"no fixture {path}")
+    text = path.read_text()
+    if nodeset is False:
+        text = NODESET.sub("", text)
+    elif nodeset is not None:
+        text = NODESET.sub(f'.include "{nodeset}"', text)
 
     def absolute(match):
         target = Path(match[1])
@@ -25,17 +43,21 @@ def fixture(path=FIXTURE):
             raise spice.SimulationError(f"the fixture includes {match[1]}, which is missing")
         return f'.include "{target}"'
 
-    return re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', absolute, path.read_text())
+    return re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', absolute, text)
 
 
-# ngspice falls back to a transient operating point that can run for hours on this netlist; this shortens
-# that fallback, and the caller's time bound ends a run that still does not converge
-QUICK_FAILURE = "optran 1 1 1 1n 2n 0"
-
-
-def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE):
-    return "\n".join([title, spice.header_text(), fixture(fixture_path), *sources,
+def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE, nodeset=None):
+    return "\n".join([title, spice.header_text(), fixture(fixture_path, nodeset), *sources,
                       ".control", QUICK_FAILURE, "set wr_singlescale", *control, ".endc", ".end", ""])
+
+
+def condition_deck(title, control, temp, vdd, fixture_path=FIXTURE, sources=AC_INPUT):
+    """A deck whose first analysis runs at the given temperature and supply, starting from that condition's
+    nodeset where one was generated."""
+    corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    path = nodeset_file(corner_name, temp, vdd)
+    lines = [f"option temp = {temp:g}", f"alter vsupply dc = {vdd:g}", *control]
+    return deck(title, lines, sources, fixture_path, path if path.is_file() else None)
 
 
 def corner():

@@ -5,6 +5,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
+                   r"could not be simulated successfully|iteration limit reached|"
                    r"no such vector|is not available or has zero length|Can't evaluate|Unable to open input file|^Too (?:few|many) parameters for subcircuit")
 
 
@@ -23,24 +24,24 @@ def header_text():
     return "\n".join(parts)
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its output. Any ngspice error fails the run."""
+def run(deck, folder, name):
+    """Run one deck in batch mode and return its output. Any ngspice error fails the run.
+    The output goes straight to the log, so a run that is stopped from outside still leaves one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    log = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+        with log.open("w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
+    text = log.read_text()
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}, see {log}")
     if match := ERROR.search(text):
-        raise SimulationError(f"{name}: {match.group(0).strip()}")
+        raise SimulationError(f"{name}: {match.group(0).strip()}, see {log}")
     return text
 
 

@@ -1,7 +1,7 @@
 import sys
 
 from . import filter, spice, trim
-from .trimmed import search_and_measure
+from .trimmed import response, tester_search
 
 LPF_STOP = 18.4e6
 HPF_STOP = 1.15e6
@@ -20,8 +20,9 @@ def attenuations(rows):
 
 
 def main(fixture_path=filter.FIXTURE):
-    code = search_and_measure(["ac dec 40 1k 50meg", f"let lpf = db({filter.LPF})", f"let hpf = db({filter.HPF})",
-                               "wrdata response.txt lpf hpf"], fixture_path, "stopband")
+    code = tester_search(fixture_path)
+    response(code, ["save v(lpp) v(lpn) v(hpp) v(hpn)", "ac dec 40 1k 50meg", f"let lpf = db({filter.LPF})",
+                    f"let hpf = db({filter.HPF})", "wrdata response.txt lpf hpf"], "response", fixture_path)
     lpf, hpf = attenuations(spice.table(filter.folder() / "response.txt", columns=3))
     print(f"code = {code}")
     print(f"lpf_atten_db = {lpf:.3f}")

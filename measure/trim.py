@@ -28,26 +28,30 @@ def pins_control(vector, high):
     return lines
 
 
-def search_control(output):
-    """Successive approximation on the trim pins at the trim frequency, then the nearer of the two codes
-    around the target. The code is kept in a shell variable because each ac run opens a new plot."""
-    drop = [f"ac lin 3 1k {TRIM_FREQUENCY:g}",  # ngspice gives a lone point for lin 2
-            f"let response = db({output})",
-            "let drop = response[2] - response[0]"]
-    lines = ["save v(lpp) v(lpn) v(hpp) v(hpn)", f"alter vsupply dc = {SEARCH_VDD}", f"option temp = {SEARCH_TEMP}",
-             "set trim_code = 0", "set trim_weight = 16", "repeat 5",
-             "let trial = $trim_code + $trim_weight", 'set trim_trial = "$&trial"',
-             *pins_control("trial", SEARCH_VDD), *drop,
-             'echo "search code $trim_trial drop $&drop"',
-             f"if drop < {TARGET_DB}", "set trim_code = $trim_trial", "end",
-             "let half = $trim_weight / 2", 'set trim_weight = "$&half"', "destroy all", "end"]
-    for name in ("low", "high"):
-        offset = 0 if name == "low" else 1
-        lines += [f"let trial = min($trim_code + {offset}, {CODES - 1})", f'set trim_{name} = "$&trial"',
-                  *pins_control("trial", SEARCH_VDD), *drop, f'set drop_{name} = "$&drop"', "destroy all"]
-    lines += ['echo "search_low = $trim_low"', 'echo "search_low_drop = $drop_low"',
-              'echo "search_high = $trim_high"', 'echo "search_high_drop = $drop_high"']
-    return lines
+def drop_control(output, code, high):
+    """Control lines that set one code and print the drop of the output at the trim frequency below 1 kHz."""
+    return ["save v(lpp) v(lpn) v(hpp) v(hpn)", f"let trial = {code}", *pins_control("trial", high),
+            f"ac lin 3 1k {TRIM_FREQUENCY:g}",  # ngspice gives a lone point for lin 2
+            f"let response = db({output})", "let drop = response[2] - response[0]", 'echo "drop = $&drop"']
+
+
+def search(drop_at):
+    """The tester's successive approximation on the trim pins, MSB first: keep each bit whose code still lies
+    more than 3 dB down at the trim frequency, then take the nearer of that code and the next one to -3 dB.
+    drop_at(code) gives the drop in dB; each code is asked for once. Returns the code and the drops seen."""
+    drops = {}
+
+    def drop(code):
+        if code not in drops:
+            drops[code] = drop_at(code)
+        return drops[code]
+
+    code = 0
+    for weight in (16, 8, 4, 2, 1):
+        if drop(code + weight) < TARGET_DB:
+            code += weight
+    high = min(code + 1, CODES - 1)
+    return closest(code, drop(code), high, drop(high)), drops
 
 
 def closest(low_code, low_drop, high_code, high_drop):
