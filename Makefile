@@ -2,8 +2,9 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/foslogfilter.toml
 MAIN_BENCHES := function supply thd noise step taps trimmed stopband startup
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: main test unit signoff sweeps clean
+.PHONY: main test unit signoff sweeps clean gds png
 
 main:
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -11,12 +12,19 @@ main:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@status=0; for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
 		echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit gds signoff
+
+# the layout is rebuilt every time, because a fault's patch must reach it whatever the timestamps
+gds:
+	$(PYTHON_EXE) layout/integrator_core.py build/gds/integrator_core.gds
+
+png: gds
+	$(PYTHON_EXE) layout/integrator_core_png.py build/gds/integrator_core.gds doc/integrator_core.png
 
 sweeps:
 	@for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
