@@ -2,7 +2,8 @@ unity-gain frequency of one integrator on the integrator core
 
 .include cells/integrator.sp
 
-* i_a gives 4.6 mhz on an ideal 5 pf at the corner's temperature, the rest scale with it
+* i_a gives 4.6 mhz on an ideal 5 pf at the corner's temperature, and i_x and the input
+* common mode keep their third-stage ratios to it
 .param fcut=4.6e6 cint=5p boltzmann=1.380649e-23 charge=1.602176634e-19
 .param icm_ratio=1.604 ix_ratio=0.00454
 .param vnorton=0.75

@@ -535,3 +535,225 @@ rules out the slow low-current half of the output mirror. The next attempts
 are a lone run of the input stage with its summing-node load in the filter's
 operating point and a run with the last pickoff's next copy replaced by a
 second feedback-type copy.
+
+Integrator core layout
+----------------------
+
+``integrator_core`` is drawn by ``layout/integrator_core.py`` (``make gds``)
+into ``build/gds/integrator_core.gds``. It is 136.0 um wide and 73.5 um high,
+9996 um² as LVS reports it, with the capacitors over the transistor array.
+
+.. image:: integrator_core.png
+
+Floorplan
+~~~~~~~~~
+
+The 128 loop units are the kit's own npn13G2 cell from ``sg13g2_pr.gds``,
+all in one orientation, at the pitch of that cell (6.7 um by 7.11 um, with the
+pSD rings abutting). They fill 8 rows of 16 columns. Each row holds one half,
+and in each row the input diode Q1 and the two-VBE diode Q2 alternate. The
+array is point-symmetric about its centre, so the centroid of each of the four
+groups lies exactly at the centre of the array.
+
+.. list-table:: rows counted from the bottom, columns 1 to 16 from the left
+   :header-rows: 1
+
+   * - Row
+     - Half
+     - Q1 on columns
+     - Q2 on columns
+   * - 1, 5
+     - p
+     - odd
+     - even
+   * - 2, 6
+     - n
+     - odd
+     - even
+   * - 3, 7
+     - n
+     - even
+     - odd
+   * - 4, 8
+     - p
+     - even
+     - odd
+
+A Metal1 bar beside the emitter joins each unit's collector and base, and a
+Metal2 bar takes that node to its track. Three Metal3 tracks run along every
+row: vss 2.1 um below the unit centre (reached from the emitter by a Metal2
+stub), x 0.6 um above it over the emitter, and t at 1.6 um. The tracks of
+half p end on Metal4 trunks on the left (vss, xp, tp), those of half n on the
+mirrored trunks on the right (vss, xn, tn), so no wire of one half runs beside
+one of the other. The ports are labelled on the trunks and, for cp and cn, on
+the TopMetal2 bars.
+
+Dummies and substrate
+~~~~~~~~~~~~~~~~~~~~~
+
+A ring of 52 dummy units (rows 0 and 9, columns 0 and 17) surrounds the array,
+so that every loop unit has the same neighbours. Their collector, base and
+emitter are all on vss, so LVS drops them and matches 136 devices (128 npn13G2
+and 8 cap_cmim). The kit cell's own p+ ring has no contacts, so a ptap guard
+ring (Activ, pSD, contacts at 0.5 um pitch, Metal1) around the array ties the
+substrate terminals to the vss track of every row at both ends.
+
+Capacitor split
+~~~~~~~~~~~~~~~
+
+Each 5 pF capacitor is four cap_cmim units of 28.815 um by 28.815 um, drawn by
+the kit's cmim PCell (``layout/cmim_unit.py``, run by ``klayout -zz``). With
+the perimeter term a unit is 1.2501 pF, so each side is 5.0003 pF against
+4.9997 pF for the former single 57.68 um device. The schematic, written by
+``scripts/integrator_cells.py``, carries the same four units a side.
+
+The eight units lie in two rows of four over the npn array, in the order
+p n n p in both rows, so that the centroids of both sides coincide at the
+centre of the block. The bottom plates are on vss through Metal4 straps that
+cross the rows and reach down to every vss track. A TopMetal2 strap over each
+column joins the top plates of that column, and the straps of cp meet in a bar
+above the block while those of cn meet below it, so that no strap crosses a
+plate of the other side.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The wiring adds 440.2 fF in all (pex figure of the run below). The loop nodes
+of the two halves match within 1.2%. cp, whose units fill the outer columns and
+whose bar is the longer, has 8 fF more to vss than cn (0.16% of 5 pF).
+
+.. list-table:: build/signoff/integrator_core/netlists/integrator_core.spice
+   :header-rows: 1
+
+   * - Nets
+     - Half p (fF)
+     - Half n (fF)
+   * - x to vss
+     - 86.4
+     - 85.9
+   * - t to vss
+     - 53.2
+     - 52.6
+   * - t to x
+     - 54.3
+     - 54.2
+   * - c to vss
+     - 26.3
+     - 18.4
+   * - cp to cn
+     - 6.3
+     -
+   * - largest between the halves (xp to xn)
+     - 1.0
+     -
+
+The loop-node capacitance to ground adds excess phase to every integrator.
+Taken out of the extracted netlist of the core testbench one at a time, the t
+nodes' capacitance to vss accounts for 0.91 degrees at tt and the x nodes' for
+0.55 degrees. The capacitance from t to x costs nothing, because t follows x,
+so the t track runs just above the x track.
+
+Results
+~~~~~~~
+
+``benches/core.sp`` builds one integrator (``cells/integrator.sp``) on the core
+with its Norton inputs, its cascode bias replica and the pickoff stand-in of
+the integrator testbench, at I_A = 2 pi 4.6 MHz 5 pF kT/q for the corner's
+temperature, with I_X and the input common-mode current in their third-stage
+ratios to I_A. ``signoff run signoff/integrator_core.toml`` at commit 54295c9
+gave zero DRC violations, an LVS match of 136 devices and 7 ports, the
+layout fault caught by LVS and SIGNOFF PASS in 21 s. The schematic figures come
+from ``signoff sim signoff/integrator_core.toml core --schematic`` on the same
+commit.
+
+.. list-table:: core_unity_gain, 3.45 to 5.75 MHz
+   :header-rows: 1
+
+   * - Corner
+     - I_A (uA)
+     - unity gain, extracted (MHz)
+     - unity gain, schematic (MHz)
+     - excess phase, extracted (degrees)
+     - excess phase, schematic (degrees)
+   * - tt
+     - 3.738
+     - 4.096
+     - 4.139
+     - -4.69
+     - -3.21
+   * - slow_cold
+     - 2.904
+     - 3.766
+     - 3.803
+     - -4.73
+     - -3.38
+   * - fast_hot
+     - 4.958
+     - 4.472
+     - 4.524
+     - -4.80
+     - -3.18
+
+In the whole filter (``signoff sim signoff/foslogfilter.toml taps --corner tt``
+at the same commit) the extracted core lowers every tap by 1.5% to 3.4%. With
+the capacitor nodes' wiring taken out of the extracted netlist the high-pass
+corner moves by only 0.5%, so the shift comes from the extra excess phase at
+the loop nodes of the five integrators. It lies well within the trim span, and
+the phase-lead replica of ``integrator`` is the place to take it back.
+
+.. list-table:: taps bench, tt
+   :header-rows: 1
+
+   * - Figure
+     - extracted core
+     - schematic core
+   * - hpf_f3db_mhz
+     - 4.453
+     - 4.597
+   * - bpf1_peak_mhz to bpf4_peak_mhz
+     - 5.103, 4.648, 4.310, 3.945
+     - 5.280, 4.771, 4.402, 4.006
+   * - lpf_offset_ua
+     - 0.000
+     - 0.148
+
+The LPF offset at tt is 0.148 uA on the schematic at this commit and 0.27 uA
+at commit cdf2656, and zero on the extracted core. The circuit is symmetric and
+capacitance cannot move a DC figure, so that offset follows the operating-point
+solution rather than the layout.
+
+The extracted units carry the kit's default self-heating (selft = 1), because
+a layout has no such parameter. Setting selft = 0 on them in the extracted
+netlist moved the taps figures at tt by less than 0.05%, and the taps bench
+at slow_cold (-40 C) converges with self-heating on (HPF corner 3.727 MHz).
+
+The layout fault (``tests/faults/dummy_column_wired.patch``) leaves the right
+dummy column out of the dummy test, which adds two units to each group, and
+LVS reports 34 emitters against 32. An exchange of two loop units in the array
+would keep the netlist and pass LVS, so the common centroid rests on the
+pattern above and on the review of ``unit_nets`` in the script.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - about 3,800 off-grid shapes in DRC (Cont, Metal4, Via4, TopVia2, TopMetal2)
+     - centred positions computed in floating point
+     - every coordinate is snapped to the 5 nm grid
+   * - TV2.b, TopVia2 spaced 1.055 um
+     - a 1.96 um via pitch, exactly the minimum, lost 5 nm to the snap
+     - 2.0 um pitch
+   * - 38 fF between cp and cn
+     - with the units in a checkerboard, each TopMetal2 strap crossed a plate of the other side
+     - p n n p in both rows, one strap for each column
+   * - about 13 fF each from tp to tn, tp to xn and xp to xn
+     - the five trunks of both halves side by side on each edge
+     - half p on the left, half n on the right
+   * - unity gain 1.1% and excess phase 1.75 degrees off the schematic
+     - loop tracks and the collector-base loops too long, the vss track 0.9 um from the x track
+     - compact collector-base bar, Metal2 bars and tracks only as long as their vias need, vss track moved under the unit (t to vss from 63 fF to 53 fF, excess phase 1.48 degrees off)

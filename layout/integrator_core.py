@@ -1,5 +1,4 @@
-"""Draws integrator_core: the common-centroid npn13G2 quad with its dummy ring, and the
-two 5 pF cap_cmim split into matched units over it. Writes build/gds/integrator_core.gds."""
+"""Draws integrator_core, the common-centroid npn13G2 array and its capacitors, into a GDS file."""
 import os
 import subprocess
 import sys

@@ -31,7 +31,7 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | hpf_cutoff, bpf1_peak to bpf4_peak (reported) | | 4.60; 5.28, 4.77, 4.40, 4.01 MHz | | | |
 | LPF offset at code 16 (taps bench) | | 0.27 uA | -0.001 uA | 0.000 uA | |
 
-Every figure is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step` at each corner after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
+Every figure in this table is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step` at each corner after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
 
 `.ci/run` on a fresh clone of commit b561c7c took 46 minutes on 8 cores and ended in SIGNOFF OPEN, with 8 of the 17 rows met and every other item in the pending list. The spec check took 38 minutes of it, most of them in trim searches and trim sweeps that lose their operating point and run to their time bounds.
 
@@ -42,9 +42,9 @@ Every figure is from the schematic. The figures come from `signoff run signoff/f
 | `make main` | the typical-corner benches of the whole filter, one after another, with `signoff sim`; each prints its figures and leaves `spec/table.md` |
 | `make test` | what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner.
+`make gds` draws the integrator core, which `make test` and `make signoff` do first, and `make png` renders its picture. `make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -65,7 +65,16 @@ The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone and a DC 
 
 ## Layout
 
-No block is drawn yet. The drawn core will be `integrator_core`: the common-centroid quad of input and I_A diodes (32 unit npn13G2 each) and its two matched 5 pF capacitors.
+`integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummies, with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, and `signoff/integrator_core.toml` signs the block off on its own.
+
+| Figure | Value |
+|---|---|
+| width, height | 136.0 um, 73.5 um |
+| area (LVS, integrator_core.area_um2) | 9996 um² |
+| wiring capacitance (pex) | 440.2 fF |
+| core_unity_gain at tt, slow_cold, fast_hot (3.45 to 5.75 MHz) | 4.096, 3.766, 4.472 MHz |
+
+The figures come from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core, which ended in SIGNOFF PASS with zero DRC violations and an LVS match. On the extracted core the taps bench at tt gives an HPF corner of 4.45 MHz against 4.60 MHz on the schematic (design notes, integrator core layout).
 
 ## Documents
 
