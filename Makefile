@@ -4,7 +4,7 @@ MAIN_BENCHES := function supply thd noise step taps trimmed stopband startup
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: main test unit signoff sweeps clean gds png
+.PHONY: main test unit signoff sweeps clean gds png nodeset
 
 main:
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -25,6 +25,10 @@ gds:
 
 png: gds
 	$(PYTHON_EXE) layout/integrator_core_png.py build/gds/integrator_core.gds doc/integrator_core.png
+
+# starting points of the whole filter's operating point, rewritten after a change to the circuit
+nodeset:
+	$(PYTHON) scripts/nodeset.py
 
 sweeps:
 	@for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done

@@ -16,6 +16,7 @@ KIT_GDS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 ACTIV, PSD, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5, TOPVIA2, TOPMETAL2 = (49, 0), (50, 0), (66, 0), (67, 0), (133, 0), (134, 0)
 PIN = {METAL4: (50, 2), TOPMETAL2: (134, 2)}
+EMWIND, HEATTRANS = (33, 0), (51, 0)
 
 # unit pitch: the kit cell's pSD rings abut
 PITCH_X, PITCH_Y = 6.7, 7.11
@@ -98,12 +99,27 @@ def draw_unit_wiring(draw, x, y, diode, emitter, row):
     draw.square(VIA2, x, y + track_of(emitter, row), 0.19)
 
 
+def dummy_cell(layout, unit_cell):
+    """The kit cell without its emitter window, heat marker and contacts, so that the ring keeps the array's
+    surroundings but is no transistor. A shorted npn13G2 at zero current with the kit's default self-heating
+    stalls ngspice."""
+    dummy = layout.create_cell("npn13G2_dummy")
+    dummy.copy_tree(layout.cell(unit_cell))
+    dummy.flatten(True)
+    for layer in (EMWIND, HEATTRANS, CONT):
+        dummy.shapes(layout.layer(*layer)).clear()
+    return dummy.cell_index()
+
+
 def draw_array(draw, unit_cell):
+    dummy = dummy_cell(draw.layout, unit_cell)
     for row in range(ROWS + 2):
         for column in range(COLUMNS + 2):
             x, y = centre(row, column)
-            draw.cell.insert(db.DCellInstArray(unit_cell, db.DTrans(db.DVector(x, y))))
-            draw_unit_wiring(draw, x, y, *unit_nets(row, column), row)
+            nets = unit_nets(row, column)
+            cell = dummy if nets == ("vss", "vss") else unit_cell
+            draw.cell.insert(db.DCellInstArray(cell, db.DTrans(db.DVector(x, y))))
+            draw_unit_wiring(draw, x, y, *nets, row)
 
 
 def array_box():

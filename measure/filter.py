@@ -46,18 +46,36 @@ def fixture(path=FIXTURE, nodeset=None):
     return re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', absolute, text)
 
 
-def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE, nodeset=None):
-    return "\n".join([title, spice.header_text(), fixture(fixture_path, nodeset), *sources,
+def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE, nodeset=None, temp=None, vdd=None):
+    return "\n".join([title, spice.header_text(temp, vdd), fixture(fixture_path, nodeset), *sources,
                       ".control", QUICK_FAILURE, "set wr_singlescale", *control, ".endc", ".end", ""])
 
 
-def condition_deck(title, control, temp, vdd, fixture_path=FIXTURE, sources=AC_INPUT):
-    """A deck whose first analysis runs at the given temperature and supply, starting from that condition's
-    nodeset where one was generated."""
+def sample_die():
+    """True for a mismatch sample, whose header takes the kit's mismatch sections."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    return bool(path) and Path(path).is_file() and "_mismatch" in Path(path).read_text()
+
+
+def run_at(title, control, temp, vdd, name, fixture_path=FIXTURE, sources=AC_INPUT):
+    """Runs the caller's lines at the given temperature and supply, set in the header, and returns ngspice's
+    output. Two starts are tried in turn: the generated nodeset of that condition, which holds the nominal die,
+    and ngspice's own guess. A mismatch sample moves the class-AB splits far enough that its own guess goes
+    first."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
-    lines = [f"option temp = {temp:g}", f"alter vsupply dc = {vdd:g}", *control]
-    return deck(title, lines, sources, fixture_path, path if path.is_file() else None)
+    starts = [path, False] if path.is_file() else [False]
+    if sample_die():
+        starts.reverse()
+    for index, start in enumerate(starts):
+        label = name if index == 0 else f"{name}_retry"
+        try:
+            return spice.run(deck(title, control, sources, fixture_path, start, temp, vdd), folder(), label)
+        except spice.SimulationError as error:
+            log = folder() / f"{label}.log"
+            lost = log.is_file() and "could not be simulated successfully" in log.read_text()
+            if not lost or index == len(starts) - 1:
+                raise error
 
 
 def corner():

@@ -111,10 +111,9 @@ def conditions(corner_name, vdd, temp):
 def operating_point(name, temp, vdd, nodeset):
     """One operating point at one temperature and supply, or None where ngspice finds none."""
     probes = " ".join([INJECTOR, CORE, *loop_units()])
-    control = [f"option temp = {temp:g}", f"alter vsupply dc = {vdd:g}", f"save all {probes}", "op",
-               "set filetype=ascii", f"write {name}.raw"]
+    control = [f"save all {probes}", "op", "set filetype=ascii", f"write {name}.raw"]
     try:
-        spice.run(filter.deck(f"operating point, {name}", control, nodeset=nodeset), filter.folder(), name)
+        spice.run(filter.deck(f"operating point, {name}", control, nodeset=nodeset, temp=temp, vdd=vdd), filter.folder(), name)
     except spice.SimulationError:
         log = filter.folder() / f"{name}.log"
         if log.is_file() and "could not be simulated successfully" in log.read_text():
@@ -126,14 +125,15 @@ def operating_point(name, temp, vdd, nodeset):
 def powered_up(name, temp, vdd):
     """The state that the filter reaches after a supply ramp, as a first guess where no operating point is found
     otherwise. Only the last points of the transient are kept."""
-    control = [f"option temp = {temp:g}", f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
+    control = [f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
                f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g}",
                "set filetype=ascii", f"write {name}.raw"]
-    spice.run(filter.deck(f"power-up, {name}", control, nodeset=False), filter.folder(), name)
+    spice.run(filter.deck(f"power-up, {name}", control, nodeset=False, temp=temp, vdd=vdd), filter.folder(), name)
     return read_raw(filter.folder() / f"{name}.raw", last=True)
 
 
 def write_nodeset(point, path):
+    """The kept nodes of an operating point as .nodeset lines."""
     nodes = node_voltages(point)
     path.write_text("\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items())) + "\n")
     return nodes

@@ -13,15 +13,28 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header_text():
-    """The corner's models, temperature and parameters, and the cells, as signoff hands them to a command."""
+def header_text(temp=None, vdd=None):
+    """The corner's models, temperature and parameters, and the cells, as signoff hands them to a command. A
+    temperature or supply given here replaces the corner's in the header itself, because ngspice converges on
+    this netlist at a temperature set when the deck is read more often than after 'option temp'."""
     parts = []
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
         if not path or not Path(path).is_file():
             raise SimulationError(f"{variable} names no file")
         parts.append(f'.include "{path}"')
-    return "\n".join(parts)
+    if temp is None and vdd is None:
+        return "\n".join(parts)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", header)
+        if not count:
+            raise SimulationError("the header sets no temperature")
+    if vdd is not None:
+        header, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", header)
+        if not count:
+            raise SimulationError("the header sets no supply")
+    return "\n".join([header, parts[1]])
 
 
 def run(deck, folder, name):

@@ -8,14 +8,14 @@ SWEEP = "ac lin 81 1k 8.001meg"
 
 
 def main(fixture_path=filter.FIXTURE):
-    cutoffs = []
+    ordered = []
     for code in range(trim.CODES):
         response(code, ["save v(lpp) v(lpn)", SWEEP, f"let gain = db({filter.LPF})", f"wrdata code{code} gain"],
                  f"code{code}", fixture_path)
-        cutoffs.append(trim.f3db(spice.table(filter.folder() / f"code{code}")))
+        ordered.append(trim.f3db(spice.table(filter.folder() / f"code{code}")))
     for code in (0, trim.MIDSCALE, trim.CODES - 1):
-        print(f"f3db_code{code}_mhz = {cutoffs[code] / 1e6:.5f}")
-    for name, value in trim.sweep_metrics(cutoffs).items():
+        print(f"f3db_code{code}_mhz = {ordered[code] / 1e6:.5f}")
+    for name, value in trim.sweep_metrics(ordered).items():
         print(f"{name} = {value:.5g}")
 
 

@@ -8,8 +8,9 @@ def tester_search(fixture_path=filter.FIXTURE):
 
     def drop_at(code):
         control = trim.drop_control(filter.LPF, code, trim.SEARCH_VDD)
-        deck = filter.condition_deck(f"trim search, code {code}", control, trim.SEARCH_TEMP, trim.SEARCH_VDD, fixture_path)
-        return spice.values(spice.run(deck, filter.folder(), f"search_code{code}"), ["drop"])["drop"]
+        text = filter.run_at(f"trim search, code {code}", control, trim.SEARCH_TEMP, trim.SEARCH_VDD,
+                             f"search_code{code}", fixture_path)
+        return spice.values(text, ["drop"])["drop"]
 
     code, drops = trim.search(drop_at)
     for tried, drop in sorted(drops.items()):
@@ -21,7 +22,7 @@ def response(code, control, name, fixture_path=filter.FIXTURE):
     """The caller's lines at the corner's own supply and temperature (the row's, under an at), with one code."""
     vdd, temp = filter.corner()
     lines = [f"let trial = {code}", *trim.pins_control("trial", vdd), *control]
-    spice.run(filter.condition_deck(f"{name}, code {code}", lines, temp, vdd, fixture_path), filter.folder(), name)
+    filter.run_at(f"{name}, code {code}", lines, temp, vdd, name, fixture_path)
 
 
 def main(fixture_path=filter.FIXTURE):
@@ -30,6 +31,7 @@ def main(fixture_path=filter.FIXTURE):
              "response", fixture_path)
     rows = spice.table(filter.folder() / "response.txt")
     print(f"code = {code}")
+    print(f"lpf_peaking_db = {max(row[1] for row in rows) - rows[0][1]:.4f}")
     print(f"lpf_f3db_mhz = {trim.f3db(rows) / 1e6:.5f}")
 
 

@@ -33,3 +33,19 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
     deck = "broken\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_header_takes_a_temperature_and_supply(corner):
+    text = spice.header_text(-40, 3.0)
+    assert ".temp -40\n" in text and ".param vdd=3\n" in text
+    assert ".temp 27" not in text and "vdd=3.3" not in text
+    assert '.include "' in text
+
+
+def test_header_without_a_temperature_line_fails(corner, tmp_path, monkeypatch):
+    header = tmp_path / "plain.spice"
+    header.write_text(".param vdd=3.3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(spice.SimulationError):
+        spice.header_text(125, 3.6)
+    assert spice.header_text().startswith(f'.include "{header}"')

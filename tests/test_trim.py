@@ -82,3 +82,32 @@ def test_sweep_metrics_refuse_short_or_empty_sweeps():
         trim.sweep_metrics(ideal_sweep()[:31])
     with pytest.raises(spice.SimulationError):
         trim.sweep_metrics([0.0] * 32)
+
+
+def one_pole_drops(cutoff_code_16, asked):
+    """Drops at 4.6 MHz of a one-pole stand-in whose cutoff goes as (36 + code)."""
+
+    def drop_at(code):
+        asked.append(code)
+        cutoff = cutoff_code_16 * (36 + code) / 52
+        return -10 * math.log10(1 + (trim.TRIM_FREQUENCY / cutoff) ** 2)
+
+    return drop_at
+
+
+def test_search_finds_the_code_nearest_minus_3_db():
+    asked = []
+    code, drops = trim.search(one_pole_drops(4.6e6 * 52 / 41.3, asked))
+    assert code == 5
+    assert len(asked) == len(set(asked)) == len(drops)
+    assert asked[:5] == [16, 8, 4, 6, 5]
+
+
+def test_search_takes_the_next_code_when_it_is_nearer():
+    code, _ = trim.search(one_pole_drops(4.6e6 * 52 / 41.8, []))
+    assert code == 6
+
+
+def test_search_ends_at_the_range():
+    assert trim.search(one_pole_drops(1e6, []))[0] == trim.CODES - 1
+    assert trim.search(one_pole_drops(1e9, []))[0] == 0
