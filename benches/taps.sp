@@ -5,13 +5,14 @@ vinp sp 0 dc {vicm} ac 0.5
 vinn sn 0 dc {vicm} ac 0.5 180
 
 .control
+optran 1 1 1 0 0 0
 set wr_singlescale
 op
 let lpf_offset_ua = (v(lpn) - v(lpp)) / 4k * 1e6
 print lpf_offset_ua
 
 * the band-pass taps are read as the next integrator's input diode voltages, which follow their currents
-ac dec 40 100k 50meg
+ac dec 40 100k 100meg
 let hpf = mag(v(hpp) - v(hpn))
 let bpf1 = mag(v(xdut.in2p) - v(xdut.in2n))
 let bpf2 = mag(v(xdut.in3p) - v(xdut.in3n))

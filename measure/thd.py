@@ -22,6 +22,29 @@ def thd_db(text, vector):
     return 20 * math.log10(percent / 100)
 
 
+def harmonic_db(text, vector, harmonic):
+    """One harmonic of ngspice's fourier report for one vector, over the fundamental, in dB."""
+    start = re.search(rf"Fourier analysis for {re.escape(vector)}:", text)
+    if not start:
+        raise spice.SimulationError(f"no fourier report for {vector}")
+    report = text[start.end():]
+    if following := re.search(r"Fourier analysis for ", report):
+        report = report[:following.start()]
+    rows = {}
+    for line in report.split("\n"):
+        words = line.split()
+        if len(words) == 6 and words[0].isdigit():
+            try:
+                rows[int(words[0])] = float(words[4])
+            except ValueError as error:
+                raise spice.SimulationError(f"unreadable fourier line {line.strip()!r}") from error
+    if rows.get(1) != 1.0 or harmonic not in rows:
+        raise spice.SimulationError(f"the fourier report for {vector} has no harmonic {harmonic}")
+    if not rows[harmonic] > 0:
+        raise spice.SimulationError(f"fourier gave harmonic {harmonic} of {vector} as {rows[harmonic]}")
+    return 20 * math.log10(rows[harmonic])
+
+
 def design_text(fixture_text):
     """The project's subcircuits that the deck simulates: the cells signoff hands over and the fixture's includes."""
     parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
