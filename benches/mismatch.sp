@@ -14,9 +14,9 @@ alter rloadlpn resistance = $&resistance
 alter cloadlpn capacitance = $&capacitance
 print @rloadlpp[resistance] @rloadlpn[resistance] @cloadlpp[capacitance] @cloadlpn[capacitance]
 
-* two periods to settle, the third analysed
+* settled within 1 us, so the last period is analysed
 save v(lpp) v(lpn)
-tran 0.5n 3u 0 0.5n
+tran 0.5n 2.5u 0 0.5n
 let lpfdiff = v(lpp) - v(lpn)
 linearize lpfdiff
 set fourgridsize = 1024
