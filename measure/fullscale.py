@@ -42,11 +42,11 @@ def diode_current(volts, thermal):
     return [math.exp((volt - volts[0]) / (IDEALITY * thermal)) for volt in volts]
 
 
-def peak_ratio(values):
-    """Largest sample over the first, which is the operating point."""
+def extremes(values):
+    """Largest and smallest sample over the first, which is the operating point."""
     if not values[0] > 0:
         raise spice.SimulationError(f"a quiescent value of {values[0]:g}")
-    return max(values) / values[0]
+    return max(values) / values[0], min(values) / values[0]
 
 
 def error_db(transient, small):
@@ -71,7 +71,7 @@ def ac_row(rows, frequency):
 
 def trim_figures(ac_rows, tran_rows, celsius):
     """Tap gains of the full-scale transient against .ac at the trim frequency, integrator 1's peak
-    input current and the peak over quiescent of every tap."""
+    and lowest input current, and the largest and smallest current over quiescent of every tap."""
     frequency = trim.TRIM_FREQUENCY
     thermal = thermal_voltage(celsius)
     small = ac_row(ac_rows, frequency)
@@ -92,11 +92,12 @@ def trim_figures(ac_rows, tran_rows, celsius):
     figures["tap_error_db"] = worst(figures)
     for half in "pn":
         figures[f"int1_peak_{half}_ua"] = REPLICA * max(waves[f"hp{half}_pin"]) * 1e6
-    for tap in ("lpf", "hpf"):
-        pins = (waves[f"{tap[:2]}{half}_pin"] for half in "pn")
-        figures[f"{tap}_peak_ratio"] = max(peak_ratio(pin) for pin in pins)
-    for tap in TAPS[2:]:
-        figures[f"{tap}_peak_ratio"] = max(peak_ratio(waves[tap + half]) for half in "pn")
+    figures["int1_low_ua"] = REPLICA * min(min(waves[f"hp{half}_pin"]) for half in "pn") * 1e6
+    for tap in TAPS:
+        names = [f"{tap[:2]}{half}_pin" for half in "pn"] if tap in ("lpf", "hpf") else [tap + half for half in "pn"]
+        ratios = [extremes(waves[name]) for name in names]
+        figures[f"{tap}_peak_ratio"] = max(high for high, _ in ratios)
+        figures[f"{tap}_floor_ratio"] = min(low for _, low in ratios)
     return figures
 
 

@@ -19,11 +19,11 @@ def test_temperature_comes_from_the_log():
         fullscale.temperature(LOG + "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
 
 
-def test_peak_ratio_of_a_known_diode_swing():
-    volts = [0.65, 0.65 + SLOPE * math.log(3), 0.65 - 0.01]
-    assert fullscale.peak_ratio(fullscale.diode_current(volts, THERMAL)) == pytest.approx(3, rel=1e-9)
+def test_extremes_of_a_known_diode_swing():
+    volts = [0.65, 0.65 + SLOPE * math.log(3), 0.65 - SLOPE * math.log(5)]
+    assert fullscale.extremes(fullscale.diode_current(volts, THERMAL)) == pytest.approx((3, 0.2), rel=1e-9)
     with pytest.raises(spice.SimulationError):
-        fullscale.peak_ratio([0.0, 1e-6])
+        fullscale.extremes([0.0, 1e-6])
 
 
 def test_worst_error_in_both_orders():
@@ -71,6 +71,10 @@ def test_trim_figures_of_known_taps():
     assert figures["lpf_peak_ratio"] == pytest.approx(5.5 / 3, rel=1e-3)
     assert figures["hpf_peak_ratio"] == pytest.approx(19 / 16, rel=1e-3)
     assert figures["bpf4_peak_ratio"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["int1_low_ua"] == pytest.approx(52, rel=1e-3)
+    assert figures["lpf_floor_ratio"] == pytest.approx(0.5 / 3, rel=1e-3)
+    assert figures["hpf_floor_ratio"] == pytest.approx(13 / 16, rel=1e-3)
+    assert figures["bpf4_floor_ratio"] == pytest.approx(0.8, rel=1e-3)
 
 
 def test_trim_figures_refuse_broken_inputs():
