@@ -535,3 +535,111 @@ rules out the slow low-current half of the output mirror. The next attempts
 are a lone run of the input stage with its summing-node load in the filter's
 operating point and a run with the last pickoff's next copy replaced by a
 second feedback-type copy.
+
+Whole-filter checks
+-------------------
+
+These checks run on the shared fixture of the whole filter and read only its
+ports and the nets that every revision keeps (the summing node, the inputs of
+integrators 2 to 5 and the output pins). Every figure below is from the
+schematic, made by ``signoff sim signoff/foslogfilter.toml BENCH --corner
+CORNER`` at commit 23dc433 (the mismatch bench at commit ef9899c, the trim_tone
+bench at commit 8abcc97).
+
+Integrator 1 input current is taken as four times the current of each HPF pin,
+resistor and capacitor of the converter load together, because the HPF output
+is a quarter-scale replica of the integrator 1 input diodes.
+
+Full-scale trim tone
+~~~~~~~~~~~~~~~~~~~~
+
+The tester trims with a 4.6 MHz tone at full scale, 200 mVpp differential.
+``benches/trim_tone.sp`` applies that tone for nine periods and compares the
+gain of every tap over the last four with .ac of the same run. A band-pass tap
+is read from the input diodes of the next integrator: each half's current over
+its quiescent value is exp(dv / (n V_T)) with n = 1.018, and the difference of
+the halves is compared with the .ac diode voltage over n V_T. In hand runs of the
+same deck at tt, a 2 mVpp tone agrees with .ac within 0.01 dB, and halving the
+time step at 20 mVpp moves every figure by 0.001 dB, so the method adds no
+error of its own.
+
+.. list-table:: benches/trim_tone.sp, transient gain against .ac at 4.6 MHz
+   :header-rows: 1
+
+   * - Corner
+     - LPF (dB)
+     - HPF (dB)
+     - bpf1 to bpf4 (dB)
+     - integrator 1 input, lowest and peak (uA)
+     - peak over quiescent, HPF, bpf1 to bpf4, LPF
+     - lowest over quiescent, bpf1 to bpf4, LPF
+   * - tt
+     - -2.75
+     - -4.04
+     - -3.73, -3.78, -3.63, -3.23
+     - 60.7, 184
+     - 2.9, 3.8, 9.6, 12.1, 11.7, 7.2
+     - 0.67, 0.29, 0.19, 0.18, 0.23
+   * - slow_cold
+     - -2.25
+     - -3.52
+     - -3.38, -3.53, -3.34, -2.80
+     - 41.0, 148
+     - 3.3, 5.2, 11.8, 13.3, 11.9, 7.2
+     - 0.62, 0.25, 0.19, 0.17, 0.25
+   * - fast_hot
+     - -1.96
+     - -3.42
+     - -2.94, -2.80, -2.57, -2.18
+     - 94.1, 224
+     - 2.3, 2.5, 6.5, 9.4, 10.9, 6.9
+     - 0.75, 0.35, 0.21, 0.20, 0.23
+
+No device cuts off. The integrator 1 input never falls more than 8% under its
+quiescent current, and no diode of integrators 2 to 5 and no LPF pin falls under
+0.17 of its own. Every tap is nevertheless compressed by 2 to 4 dB. In hand runs
+at tt the worst tap is 0.63 dB under .ac at 20 mVpp and 0.08 dB at 6 mVpp. Under
+the tone the HPF pins rise in common mode from 16 to about 42 uA at tt, so the
+summing node's standing current follows the signal. Because the response falls
+0.217 dB per 1% of frequency at its -3 dB point, a trim with this tone would put
+the cutoff roughly 10% high. The project's row trim_tone_gain holds the largest
+tap error to 0.1 dB (0.46% of cutoff) and stands in the pending list.
+
+Other checks
+~~~~~~~~~~~~
+
+With the lpn load 1% higher in impedance than the lpp load, the LPF HD2 at
+1 MHz and full scale is -56.1 dB at tt, -56.2 dB at slow_cold and -56.1 dB at
+fast_hot. The nominal circuit is symmetric, so this HD2 comes from the load
+alone, and a converter with 40 dB of common-mode rejection adds HD2 near
+-56 dB.
+
+The smallest integrator 1 input current of either half is 56.2, 36.9 and
+89.4 uA at tt, slow_cold and fast_hot over the two-tone transient, and 57.4,
+38.4 and 90.1 uA over the 50 mV step. The project's rows hold it above 10 uA,
+the margin that the revised plan keeps between the summing node's standing
+current and the internal peak. Note that the two-tone bench drives each tone at
+100 mVpp and the step bench steps by 50 mV, half the drive of the cut-off case
+found in the review of the first landed circuit. A hand run of the step deck
+with a 100 mV step at slow_cold gives 32.5 uA, 5 ns after the edge.
+
+The LPF offset at code 16 over the 8 fixed seeds is -4.53, 4.29, -4.78, 0.42,
+-5.45, 10.76, 3.82 and 0.30 uA at tt (sigma 5.6 uA), up to 30% of the 36 uA
+full scale.
+
+The HPF response peaks 4.53 dB over its 46 MHz gain at 8.93 MHz and falls to
+-8.07 dB by 100 MHz at tt (4.89 dB at 7.94 MHz and -8.54 dB at slow_cold,
+4.21 dB at 10.22 MHz and -7.72 dB at fast_hot, all at code 16).
+
+Design failures of the whole-filter checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - every tap 2 to 4 dB under .ac with the 200 mVpp trim tone at 4.6 MHz
+     - large-signal compression along the class-AB chain, with the summing node's common mode rising under the tone; not located yet
+     - none yet; trim_tone_gain is pending

@@ -39,7 +39,7 @@ ngspice runs of the schematic at the typical corner unless a corner is named.
      - Class-AB pins move in common mode at twice the signal frequency, so a converter with poor common-mode rejection adds HD2.
      - moderate
      - The datasheet states the pin range and a converter rejection of at least 41 dB at 2 MHz.
-     - A thd run with the two load halves mismatched by 1% is not built yet.
+     - benches/mismatch.sp, the full-scale 1 MHz tone with the lpn load 1% higher in impedance: LPF HD2 of -56.1 dB at tt and fast_hot and -56.2 dB at slow_cold, reported (load_mismatch_hd2).
    * - R6
      - Input pair cascode gate tracking 2 VBE gave VCE of 0.28 V at fast_hot.
      - moderate
@@ -89,7 +89,7 @@ A second reading of the plan against the specification gave two more cases.
      - A full-scale tone at 4.6 MHz drives integrators 1 and 2 to peaks of 330 and 267 uA, far past anything the 1 MHz rows exercise, and a full-scale trim tone could give a wrong code.
      - serious
      - Pickoffs sized for the 4.6 MHz peaks, a full-scale transient there at slow_cold, and a stated trim-tone amplitude checked against .ac.
-     - benches/pickoff.sp at those peaks: overdrive up to 0.63 V at fast_hot, copies still matched in triode, integrator collector 0.18 V above its base at worst. The full-scale 4.6 MHz transient of the whole filter and the trim-tone check are not built yet and stand in the pending list.
+     - benches/pickoff.sp at those peaks: overdrive up to 0.63 V at fast_hot, copies still matched in triode, integrator collector 0.18 V above its base at worst. benches/trim_tone.sp applies the trim tone at full scale (200 mVpp) and finds no device cut off, but every tap 2 to 4 dB under .ac at every corner (3.53 dB at slow_cold), so the row trim_tone_gain (at most 0.1 dB) stands in the pending list.
    * - 2
      - A start-up bench that compares the current with the run's own final value passes a core that never starts, and reads 0 for an overshoot that settles late.
      - serious

@@ -33,6 +33,17 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 
 Every figure is from the schematic. The figures come from `signoff run signoff/foslogfilter.toml` at commit cdf2656, except those marked (a), which come from `signoff sim signoff/foslogfilter.toml function step` at each corner after the two-tone window and the operating-point options of those decks were corrected. In that run the function bench gave no value at any corner and the step bench none at tt. "No value" means that the run did not converge (design notes, design failures). Every open row stands in `signoff/pending`.
 
+The project adds rows of its own in `signoff/foslogfilter.toml`. Their figures are from the schematic, made by `signoff sim signoff/foslogfilter.toml BENCH --corner CORNER` at commit 23dc433 (the mismatch bench at commit ef9899c, the trim_tone bench at commit 8abcc97), the offset row with `--samples 8` at tt only. In a full run the offset row runs the taps bench on the 8 fixed seeds at every corner.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| trim_tone_gain, 200 mVpp at 4.6 MHz against .ac | at most 0.1 dB | 4.04 | 3.53 | 3.42 | open |
+| int1_floor_two_tone, smallest integrator 1 input | at least 10 uA | 56.2 | 36.9 | 89.4 | met |
+| int1_floor_step, smallest integrator 1 input | at least 10 uA | 57.4 | 38.4 | 90.1 | met |
+| load_mismatch_hd2, load_mismatch_thd, lpn load 1% high (reported) | | -56.1, -35.7 dB | -56.2, -34.8 dB | -56.1, -37.5 dB | |
+| lpf_offset, 8 samples (reported) | | -5.45 to 10.76 uA, sigma 5.6 | not run | not run | |
+| hpf_passband_peak, its frequency, hpf_passband_end (reported) | | 4.53 dB at 8.93 MHz, -8.07 dB | 4.89 dB at 7.94 MHz, -8.54 dB | 4.21 dB at 10.22 MHz, -7.72 dB | |
+
 `.ci/run` on a fresh clone of commit b561c7c took 46 minutes on 8 cores and ended in SIGNOFF OPEN, with 8 of the 17 rows met and every other item in the pending list. The spec check took 38 minutes of it, most of them in trim searches and trim sweeps that lose their operating point and run to their time bounds.
 
 ## Commands
@@ -61,7 +72,7 @@ Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1
 
 ## Trim
 
-The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`).
+The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`). The tester applies the tone at full scale, 200 mVpp differential. At that level every tap of the filter lies 2 to 4 dB under its .ac gain at 4.6 MHz (`benches/trim_tone.sp`), so a trim with that tone would set the cutoff roughly 10% high (an estimate from the LPF figure and the 0.217 dB per 1% slope of the response at its -3 dB point) until that compression is removed or the tone is made smaller (a 6 mVpp tone leaves 0.08 dB in a hand run of the same deck at tt).
 
 ## Layout
 
