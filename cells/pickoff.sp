@@ -1,4 +1,4 @@
-.subckt pickoff inp inn nextp nextn fbp fbn vcas1 vdd vss params: ratio=1
+.subckt pickoff inp inn nextp nextn fbp fbn vcas1 vdd vss params: ratio=1 next=1
 
 * input cascodes
 xmcp dp vcas1 inp vss sg13_hv_nmos w={ratio*32u} l=0.5u ng={ratio*4} as={ratio*10.9e-12} ad={ratio*5.44e-12} ps={ratio*48.8e-6} pd={ratio*24.4e-6} $ ratio units of 32 um, small vgs rise at the 4.6 mhz peaks
@@ -11,11 +11,12 @@ xmdn an dn vdd vdd sg13_hv_pmos w={ratio*36u} l=0.5u ng={ratio*6} as={ratio*12.2
 xmsp dp vbp ap vdd sg13_hv_pmos w={ratio*36u} l=0.5u ng={ratio*6} as={ratio*12.24e-12} ad={ratio*6.12e-12} ps={ratio*54.7e-6} pd={ratio*27.4e-6}
 xmsn dn vbp an vdd sg13_hv_pmos w={ratio*36u} l=0.5u ng={ratio*6} as={ratio*12.24e-12} ad={ratio*6.12e-12} ps={ratio*54.7e-6} pd={ratio*27.4e-6}
 
-* next-stage copies
-xmxp bxp dp vdd vdd sg13_hv_pmos w=36u l=0.5u ng=6 as=12.24e-12 ad=6.12e-12 ps=54.7e-6 pd=27.4e-6
-xmxn bxn dn vdd vdd sg13_hv_pmos w=36u l=0.5u ng=6 as=12.24e-12 ad=6.12e-12 ps=54.7e-6 pd=27.4e-6
-xmkxp nextp vbp bxp vdd sg13_hv_pmos w=36u l=0.5u ng=6 as=12.24e-12 ad=6.12e-12 ps=54.7e-6 pd=27.4e-6
-xmkxn nextn vbp bxn vdd sg13_hv_pmos w=36u l=0.5u ng=6 as=12.24e-12 ad=6.12e-12 ps=54.7e-6 pd=27.4e-6
+* next-stage copies, next units of width
+* a fraction of a unit keeps the 6 um finger and its density, so next=1/4 is 9 um in two fingers
+xmxp bxp dp vdd vdd sg13_hv_pmos w={next*36u} l=0.5u ng={max(1,floor(next*6+0.5))} as={next*12.24e-12} ad={next*6.12e-12} ps={next*54.7e-6} pd={next*27.4e-6}
+xmxn bxn dn vdd vdd sg13_hv_pmos w={next*36u} l=0.5u ng={max(1,floor(next*6+0.5))} as={next*12.24e-12} ad={next*6.12e-12} ps={next*54.7e-6} pd={next*27.4e-6}
+xmkxp nextp vbp bxp vdd sg13_hv_pmos w={next*36u} l=0.5u ng={max(1,floor(next*6+0.5))} as={next*12.24e-12} ad={next*6.12e-12} ps={next*54.7e-6} pd={next*27.4e-6}
+xmkxn nextn vbp bxn vdd sg13_hv_pmos w={next*36u} l=0.5u ng={max(1,floor(next*6+0.5))} as={next*12.24e-12} ad={next*6.12e-12} ps={next*54.7e-6} pd={next*27.4e-6}
 
 * feedback copies
 xmfp bfp dp vdd vdd sg13_hv_pmos w=36u l=0.5u ng=6 as=12.24e-12 ad=6.12e-12 ps=54.7e-6 pd=27.4e-6

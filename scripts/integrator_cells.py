@@ -45,9 +45,10 @@ def integrator():
         lines += ["", f"* phase lead {half}"]
         if half == "p":
             lines += ["* a replica of the input diode adds lead/32 of the input current to the output, a zero that",
-                      "* cancels the excess phase of the loop nodes and the pickoff; lead is the total Nx of two units"]
-        lines += [f"xq6{half}a {out} {x} vss vss npn13G2 Nx={{lead/2}} selft=0",
-                  f"xq6{half}b {out} {x} vss vss npn13G2 Nx={{lead/2}} selft=0"]
+                      "* cancels the excess phase of the loop nodes and the pickoff; lead is the total Nx of two units,",
+                      "* split into whole emitters so that an odd lead can be drawn"]
+        lines += [f"xq6{half}a {out} {x} vss vss npn13G2 Nx={{floor(lead/2)}} selft=0",
+                  f"xq6{half}b {out} {x} vss vss npn13G2 Nx={{lead-floor(lead/2)}} selft=0"]
         lines += ["", f"xm{k} vdd vcas2 {k} vss sg13_hv_nmos w=20u l=0.5u ng=4 as=3.8p ad=3.8p ps=25.7u pd=25.7u"
                   + (" $ wide so that the first stage peaks of a few hundred ua leave the follower out of saturation" if half == "p" else "")]
     lines += ["", "* wire loads",
