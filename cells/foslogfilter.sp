@@ -13,16 +13,17 @@ xinput inp inn sump sumn ibin vdd vss input_stage
 
 * integrators and pickoffs; every feedback copy crosses to the other half
 * lead sets each integrator's zero against the excess phase of its loop nodes and pickoff
-xint1 sump sumn out1p out1n ia1p ia1n ix1p ix1n vcas2 vdd vss integrator lead=4
+* next is the input copy ratio of the following integrator (a_4 = 1/2, a_5 = 1/4), whose i_a is raised to match
+xint1 sump sumn out1p out1n ia1p ia1n ix1p ix1n vcas2 vdd vss integrator lead=5
 xpick1 out1p out1n in2p in2n sumn sump vcas1 vdd vss pickoff ratio=3
 xint2 in2p in2n out2p out2n ia2p ia2n ix2p ix2n vcas2 vdd vss integrator lead=6
 xpick2 out2p out2n in3p in3n sumn sump vcas1 vdd vss pickoff ratio=2
 xint3 in3p in3n out3p out3n ia3p ia3n ix3p ix3n vcas2 vdd vss integrator lead=5
 xpick3 out3p out3n in4p in4n sumn sump vcas1 vdd vss pickoff ratio=1 next=0.5
 xint4 in4p in4n out4p out4n ia4p ia4n ix4p ix4n vcas2 vdd vss integrator lead=9
-xpick4 out4p out4n in5p in5n sumn sump vcas1 vdd vss pickoff ratio=1 next=0.25
+xpick4 out4p out4n in5p in5n sumn sump vcas1 vdd vss pickoff ratio=1 next=0.25 unit=0.5
 xint5 in5p in5n out5p out5n ia5p ia5n ix5p ix5n vcas2 vdd vss integrator lead=18
-xpick5 out5p out5n lowp lown sumn sump vcas1 vdd vss pickoff ratio=1
+xpick5 out5p out5n lowp lown sumn sump vcas1 vdd vss pickoff ratio=1 unit=0.5
 
 * outputs
 xlowpass lowp lown lpp lpn vss output_mirror
