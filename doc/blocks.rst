@@ -17,6 +17,10 @@ scales ``s_1 = 3``, ``s_2 = 2`` and ``s_3 = s_4 = s_5 = 1`` the loop currents ar
 ``C = 5 pF``. trim_dac lifts every I_A by 5% over these figures, because the
 junctions of the output devices add to each 5 pF capacitor node.
 
+I_A of integrators 4 and 5 carries the factor ``1/a_k`` of their input copies.
+The common-mode columns were taken on the first cut, before the input ratios and
+the doubled internal scale.
+
 .. list-table:: Nominal currents per half at code 14, typical corner, before the 5% lift
    :header-rows: 1
 
@@ -51,14 +55,14 @@ junctions of the output devices add to each 5 pF capacitor node.
    * - 4
      - 0.6180
      - 1
-     - 2.31
+     - 4.62
      - 4.9
      - 3.4
      - 1
    * - 5
      - 0.3090
      - 1
-     - 1.16
+     - 4.64
      - 3.4
      - 2.0
      - 1
@@ -91,7 +95,32 @@ Ports
      - supply
      -
 
-.. list-table:: pickoff (parameter ``ratio``: 3, 2 or 1)
+The pickoff of stage ``k`` feeds integrator ``k+1`` at ``a_(k+1)`` of its graph
+level (parameter ``next``). Stages 3 and 4 copy at 1/2 and 1/4 into integrators 4
+and 5, whose I_A and input sink are raised by 2 and 4 so that the graph gain and
+the output swing of those stages are unchanged. The feedback copies stay at
+``1/s_k``. The internal full scale is twice the pin scale: the input fold has a
+gain of 2, the output mirror a ratio of 1/2, and the HPF replica takes one
+eighth of the summing-node current, so the pins keep 36 uA peak differential
+(LPF) and one quarter of it (HPF).
+
+.. list-table:: pickoff parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Meaning
+   * - ratio
+     - 3, 2, 1
+     - input units per copy unit, the feedback copy is ``1/ratio``
+   * - next
+     - 1, 1/2, 1/4
+     - width of the next-stage copy in copy units
+   * - unit
+     - 1, 1/2
+     - width of the mirror unit as a fraction of 36 um
+
+.. list-table:: pickoff
    :header-rows: 1
 
    * - Port
@@ -102,7 +131,7 @@ Ports
      - sources of the hv NMOS cascodes, tied to an integrator's outp and outn
    * - nextp, nextn
      - current output
-     - sourced copies at 1/ratio to the next stage
+     - sourced copies at next/ratio to the next stage
    * - fbp, fbn
      - current output
      - sourced copies at 1/ratio to the summing node, crossed at the top level
@@ -124,7 +153,7 @@ Ports
      - from the pins, common mode vicm
    * - sump, sumn
      - current output
-     - sourced into the summing nodes, 18 uA per half after the DC sink; sump rises with inp
+     - sourced into the summing nodes, 36 uA signal peak per half on 48 uA of fold DC, less the 41 uA DC sink; sump rises with inp
    * - ibias
      - current input
      - 10 uA sourced by ptat_bias

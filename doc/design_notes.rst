@@ -535,3 +535,293 @@ rules out the slow low-current half of the output mirror. The next attempts
 are a lone run of the input stage with its summing-node load in the filter's
 operating point and a run with the last pickoff's next copy replaced by a
 second feedback-type copy.
+
+Signal levels, third attempt
+----------------------------
+
+The third attempt at the thd and dynamic_range rows keeps the graph and the
+input pair (60 uA per half on 2.35 kohm per emitter) and changes the levels
+around them:
+
+* Integrators 4 and 5 take their input copies at a_4 = 1/2 and a_5 = 1/4 of
+  graph level (pickoff parameter ``next``), and their I_A and input sinks are
+  raised by 2 and 4 (16 fingers each in trim_dac). The feedback copies are
+  unchanged. The phase-lead replicas of those stages are 9 and 18.
+* Every I_A source and sink in trim_dac is a degenerated copy: the sinks drop
+  0.25 V on rppd and the sources 0.4 V, from their own degenerated diodes,
+  whose noise is common to both halves. The I_X branch keeps its undegenerated
+  diode, now 4 fingers.
+* The fold diode carries 24 uA and the signal. A separate degenerated 36 uA
+  source supplies the rest of the pair current, and the fold output is two
+  units, so the summing node sees twice the pin scale (36 uA peak per half).
+  The summing-node sink is 41 uA, which leaves 47 uA standing in integrator 1.
+* The output mirror has one output unit against two diode units and the HPF
+  replica 4 units against 32, so the pins keep 36 uA peak differential (LPF)
+  and a quarter of that (HPF).
+* The mirror units of the stage 4 and 5 pickoffs are half width (18 um), and
+  the stage 1 lead is 5.
+
+Every figure below is from the schematic at tt and code 16 unless a corner is
+named, run with signoff sim on a copy of the netlist whose fixture carries a
+``.nodeset`` from a converged operating point at tt (see the design failures).
+THD is the thd bench, dynamic range the noise bench, the -3 dB point and the
+peaking an ``.ac`` copy of the noise deck, and the supply the supply bench
+where it says so, otherwise the operating point of the same copy.
+
+.. list-table:: Steps at tt
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - THD (dB)
+     - dynamic range (dB)
+     - sum (dB)
+     - supply (mA)
+     - -3 dB (MHz), peaking (dB)
+   * - start
+     - first landed circuit
+     - -35.8
+     - 54.15
+     - 90.0
+     - 0.975 (supply bench)
+     - 4.605, 0.01
+   * - a
+     - a_4 = 1/2, a_5 = 1/4, I_A and sinks raised, lead 9 and 18
+     - -38.33
+     - 53.81
+     - 92.1
+     -
+     - 4.644, 0.12
+   * - a
+     - the same with degenerated I_A sources and sinks
+     - -38.35
+     - 54.30
+     - 92.7
+     - 0.966
+     - 4.704, 0.12
+   * - c
+     - 24 uA fold diode with a separate pair source, fold 1:1, sink 28 uA, 32 uA standing
+     - -38.37
+     - 56.42
+     - 94.8
+     - 0.774
+     - 4.813, 0.40
+   * - d
+     - fold 2:3, output mirror 3:2, sink 37 uA, 36 uA standing
+     - -36.66
+     - 59.33
+     - 96.0
+     - 0.816
+     - 4.747, 0.26
+   * - d
+     - fold 1:2, output mirror 2:1, sink 38 uA, 51 uA standing
+     - -35.30
+     - 60.61
+     - 95.9
+     - 0.898
+     - 4.721, 0.17
+   * - d
+     - the same with sink 41 uA, 47 uA standing
+     -
+     - 60.84
+     -
+     - 0.883
+     -
+   * - b
+     - half-width mirrors in the stage 4 and 5 pickoffs
+     - -36.13
+     -
+     -
+     - 0.883
+     - 4.750, 0.01
+   * - final
+     - stage 1 lead 5
+     - -36.17
+     - 60.85
+     - 97.0
+     - 0.895 (supply bench)
+     - 4.738, 0.006
+
+The split of step a did what the architecture expected of it (2.5 dB of THD),
+and its I_A sources and sinks cost 0.35 dB of dynamic range until they were
+degenerated. Their share of the output noise power then fell from 19% to 8.6%,
+mostly the degeneration resistors of the stage 1 and stage 5 copies.
+
+**Pickoff error, located.** Substitution runs on the step a netlist replaced
+the stage 4 and 5 pickoffs together:
+
+.. list-table:: Stage 4 and 5 pickoffs replaced, thd bench, tt
+   :header-rows: 1
+
+   * - Replacement
+     - THD (dB)
+   * - none
+     - -38.35
+   * - cascode ideal: collector held at 1.05 V, its current drawn from the diode node
+     - -39.75
+   * - mirror ideal: real cascodes into a held diode node, copies as ideal sources
+     - -41.98
+   * - every junction area of the pickoff devices zero
+     - -38.35
+
+The error sits in the mirror, not in the drain junctions. The diode node of
+each half swings in log fashion over the 240:1 class-AB range, so the gate
+charge of the diode, its cascode and the copies is taken from the signal, and
+this charge current is a distorted copy of the signal derivative whatever the
+current at the bottom of the swing. That is why a keep-alive current helped
+little. Halving the mirror width at stages 4 and 5 gained 0.8 dB at the doubled
+scale and removed the peaking. The mirror cannot be made much smaller, because
+the overdrive at the doubled 1 MHz peak is already 0.3 V instead of 0.15 V.
+
+**Internal full scale.** The standing current of integrator 1 was held near
+1.3 times the internal peak at each scale.
+
+.. list-table:: Internal full scale at tt
+   :header-rows: 1
+
+   * - Scale
+     - THD (dB)
+     - dynamic range (dB)
+     - supply (mA)
+   * - 1
+     - -38.37
+     - 56.42
+     - 0.774
+   * - 1.5
+     - -36.66
+     - 59.33
+     - 0.816
+   * - 2 (final)
+     - -36.17
+     - 60.85
+     - 0.895
+   * - 2.5 (fold 2:5, mirror 5:2, 57 uA standing)
+     - not run
+     - 61.96, and 59.85 at fast_hot
+     - 0.953
+
+Each step of scale trades about 1 dB of THD for 3 dB of dynamic range, so the
+two rows cannot both be met with these blocks. The scale is set to 2, the
+lowest that meets dynamic_range at tt with margin.
+
+**Where the distortion sits in the final netlist.** Each run replaced the mirror
+of one pickoff (or of two) by real cascodes into a held diode node and ideal
+copies, on the final netlist at tt (thd bench, -36.17 dB unchanged):
+
+.. list-table:: Mirror substitution on the final netlist, thd bench, tt
+   :header-rows: 1
+
+   * - Ideal mirror at
+     - THD (dB)
+   * - none
+     - -36.17
+   * - stage 3
+     - -36.26
+   * - stage 4
+     - -35.48
+   * - stage 5
+     - -38.06
+
+The stage 5 mirror is worth 1.9 dB and the stage 3 mirror nothing. Making the
+stage 4 mirror ideal makes THD worse, so the stage 4 error partly cancels the
+errors after it and the shares do not add. Ideal integrators could not be
+substituted: a behavioural class-AB integrator with held input and loop nodes
+gave no operating point. The rest, about -38 dB with the stage 5 mirror ideal,
+is taken to sit in the integrators of stages 4 and 5 (base currents and
+junction charge at the class-AB peaks), as it did in the first circuit, but
+this attempt did not isolate it, and at the doubled scale every stage swings
+twice as deep.
+
+**Corners.** Figures of the final netlist, schematic, code 16, with a nodeset
+from the tt operating point in the fixture of the copy:
+
+.. list-table:: Final netlist at the three corners, schematic, code 16
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD (thd, dB)
+     - -36.17
+     - -37.03
+     - -33.35
+   * - largest npn VCE (thd, V)
+     - 1.145
+     - 1.196
+     - 1.118
+   * - dynamic range (noise, dB)
+     - 60.85
+     - 62.21
+     - 58.87
+   * - supply (supply, mA)
+     - 0.895
+     - 0.624
+     - 1.384
+   * - step overshoot (step, %)
+     - 6.07
+     - 4.23
+     - 7.31
+   * - two-tone separation (function, dB)
+     - 62.1
+     - 70.0
+     - 52.8
+   * - LPF -3 dB point (MHz) and peaking (dB), ``.ac``
+     - 4.738, 0.006
+     - 3.902, 0.011
+     - 5.464, 0
+   * - LPF at 18.4 MHz against DC (``.ac``, dB)
+     - -59.95
+     - -68.17
+     - -53.56
+
+At slow_cold the integrator output collectors stay at 1.01 V or more through
+the 1 MHz full-scale tone (thd bench), so the pickoff cascodes keep their
+drain room with the half-width mirrors. The full-scale 4.6 MHz tone at
+slow_cold and the smallest integrator 1 input current at a full-scale
+18.4 MHz tone and a 100 mV step were not run in this attempt.
+
+**What stays missed.** thd misses at every corner, -36.17 dB at tt against
+-46 dB, and the best figure of the attempt, -38.37 dB, belongs to scale 1, which
+misses dynamic_range by 3.6 dB. dynamic_range is met at tt and slow_cold and
+misses at fast_hot by 1.1 dB. The figure of merit rose from 90 to 97 dB at tt,
+against the 106 dB that both rows need. The distortion is class-AB charge
+error: every node that carries the log of a class-AB current (the two-VBE
+nodes and capacitor nodes of integrators 4 and 5, and the pickoff mirror gates)
+takes a charge current that is a distorted derivative of the signal, and its
+size is set by the capacitance and the depth of the swing, not by the current
+at the bottom. The split of a_4 and a_5 and the narrower mirrors lowered the
+capacitance per unit of signal, and the doubled scale doubled the depth again,
+so the two rows pull the scale in opposite directions at about 1 dB of THD for
+3 dB of dynamic range. Reaching -46 dB at the doubled scale needs about 10 dB
+less charge error in stages 4 and 5 than these blocks give, for example a
+pickoff whose gate charge is supplied by a bias-current buffer instead of the
+signal, which the hv PMOS stack does not leave room for at 3.0 V.
+
+.. list-table:: Design failures, third attempt
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - an odd phase lead (9 at stage 4) could not be drawn as two equal replicas
+     - lead / 2 is not a whole number of emitters
+     - the generator splits the replica into floor(lead / 2) and the rest
+   * - dynamic range fell by 0.35 dB when a_4 and a_5 were split
+     - the raised I_A sources and sinks inject straight into the input nodes, and their noise referred to the graph grows as 1 / a_k cubed
+     - every I_A source and sink degenerated from its own degenerated diode
+   * - the whole filter finds no operating point at tt without a nodeset once the fold diode carries 24 uA beside a separate pair source (scales 1, 1.5 and 2 alike), while the step a netlist converges
+     - gmin and source stepping fail on the path through the bias, as at the fast process before
+     - open in the cells; the generated nodeset of the fixture is the fix, and every figure of this section was taken with a nodeset from a converged tt operating point
+   * - ideal pickoffs (collector held, ideal copies) and behavioural ideal integrators gave no operating point
+     - not found
+     - the pickoff was split into an ideal cascode run and an ideal mirror run, and no ideal integrator was run
+   * - 0.40 dB of peaking and a code 16 cutoff 4.6% high once the standing current fell to 32 uA
+     - lower loop currents lower the poles of the loop nodes and the pickoff mirrors
+     - half-width mirrors at stages 4 and 5 and lead 5 at stage 1 (4.74 MHz, 0.006 dB at scale 2)
+   * - 93 uA standing and 1.10 mA in a scale 2.5 copy with 0.6 V on the pair source
+     - the source copies were degenerated by 0.6 V and their diode by 0.4 V, so the ratio was lost
+     - diode and copies carry the same drop
+   * - dynamic range at fast_hot 2 dB under tt (58.87 dB)
+     - shot noise follows the PTAT currents and resistor noise the temperature, and the untrimmed code 16 cutoff of 5.46 MHz leaves the noise band flat up to 4.6 MHz
+     - open; scale 2.5 gave 59.85 dB at fast_hot at 0.953 mA
