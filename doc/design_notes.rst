@@ -696,17 +696,20 @@ the overdrive at the doubled 1 MHz peak is already 0.3 V instead of 0.15 V.
      - 60.85
      - 0.895
    * - 2.5 (fold 2:5, mirror 5:2, 57 uA standing)
-     - not run
+     - -35.81
      - 61.96, and 59.85 at fast_hot
      - 0.953
 
 Each step of scale trades about 1 dB of THD for 3 dB of dynamic range, so the
 two rows cannot both be met with these blocks. The scale is set to 2, the
-lowest that meets dynamic_range at tt with margin.
+lowest that meets dynamic_range at tt and slow_cold. Scale 2.5 comes within
+0.15 dB of the row at fast_hot, but at 0.953 mA and 0.4 dB less THD, and its
+corners were not run.
 
 **Where the distortion sits in the final netlist.** Each run replaced the mirror
 of one pickoff (or of two) by real cascodes into a held diode node and ideal
-copies, on the final netlist at tt (thd bench, -36.17 dB unchanged):
+copies, on the final netlist at tt (thd bench, -36.17 dB unchanged). One run
+held the collectors of stages 3 to 5 instead:
 
 .. list-table:: Mirror substitution on the final netlist, thd bench, tt
    :header-rows: 1
@@ -715,14 +718,19 @@ copies, on the final netlist at tt (thd bench, -36.17 dB unchanged):
      - THD (dB)
    * - none
      - -36.17
+   * - stages 1 and 2
+     - -36.17
    * - stage 3
      - -36.26
    * - stage 4
      - -35.48
    * - stage 5
      - -38.06
+   * - stages 3 to 5, cascode ideal instead of the mirror
+     - -36.41
 
-The stage 5 mirror is worth 1.9 dB and the stage 3 mirror nothing. Making the
+The stage 5 mirror is worth 1.9 dB, the mirrors of stages 1 to 3 nothing and
+the cascodes of stages 3 to 5 together 0.2 dB. Making the
 stage 4 mirror ideal makes THD worse, so the stage 4 error partly cancels the
 errors after it and the shares do not add. Ideal integrators could not be
 substituted: a behavioural class-AB integrator with held input and loop nodes
@@ -770,10 +778,14 @@ from the tt operating point in the fixture of the copy:
      - 4.738, 0.006
      - 3.902, 0.011
      - 5.464, 0
-   * - LPF at 18.4 MHz against DC (``.ac``, dB)
-     - -59.95
-     - -68.17
-     - -53.56
+   * - LPF attenuation at 18.4 MHz, HPF attenuation at 1.15 MHz (``.ac``, dB)
+     - 59.9, 60.0
+     - 68.2, 51.7
+     - 53.5, 68.1
+
+The stopband rows were read at code 16 with the attenuations of the stopband
+bench, because its trim search lost the operating point after ``alter`` at tt
+even with the nodeset. The trimmed code lies between these corners' figures.
 
 At slow_cold the integrator output collectors stay at 1.01 V or more through
 the 1 MHz full-scale tone (thd bench), so the pickoff cascodes keep their
