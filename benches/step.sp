@@ -12,8 +12,8 @@ save v(lpp) v(lpn) @rloadhpp[i] @cloadhpp[i] @rloadhpn[i] @cloadhpn[i]
 tran 1n 6u
 
 * integrator 1 input, four times the hpf pin current of each half
-let int1p = -4 * (@rloadhpp[i] + @cloadhpp[i])
-let int1n = -4 * (@rloadhpn[i] + @cloadhpn[i])
+let int1p = -8 * (@rloadhpp[i] + @cloadhpp[i])
+let int1n = -8 * (@rloadhpn[i] + @cloadhpn[i])
 meas tran int1p_low min int1p
 meas tran int1n_low min int1n
 let int1_min_p_ua = int1p_low * 1e6

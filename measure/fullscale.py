@@ -10,8 +10,8 @@ IDEALITY = 1.018
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# the hpf pins carry a quarter of each half of the integrator 1 input current
-REPLICA = 4
+# the hpf pins carry an eighth of each half of the integrator 1 input current
+REPLICA = 8
 
 TRIM_PERIODS = 4
 TAPS = ("lpf", "hpf", "bpf1", "bpf2", "bpf3", "bpf4")

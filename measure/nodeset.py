@@ -125,7 +125,7 @@ def operating_point(name, temp, vdd, nodeset):
 def powered_up(name, temp, vdd):
     """The state that the filter reaches after a supply ramp, as a first guess where no operating point is found
     otherwise. Only the last points of the transient are kept."""
-    control = [f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
+    control = ["option method=gear reltol=1e-4", f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
                f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g}",
                "set filetype=ascii", f"write {name}.raw"]
     spice.run(filter.deck(f"power-up, {name}", control, nodeset=False, temp=temp, vdd=vdd), filter.folder(), name)
@@ -163,12 +163,14 @@ def borrowed(corner_name, condition):
 
 
 def starting_point(corner_name, name, condition, reached):
-    """A converged state at one condition for a new nodeset: ngspice's own guess, then another corner's committed
-    nodeset, then small steps from a condition already reached, then a power-up transient."""
+    """A converged state at one condition for a new nodeset: ngspice's own guess, then the committed nodeset of
+    this condition or of another corner, made for an earlier circuit, then small steps from a condition already
+    reached, then a power-up transient."""
     point = operating_point(f"{name}_fresh", *condition, nodeset=False)
     if point is not None:
         return point, "fresh"
-    for other in borrowed(corner_name, condition):
+    previous = filter.nodeset_file(corner_name, *condition)
+    for other in ([previous] if previous.is_file() else []) + borrowed(corner_name, condition):
         point = operating_point(f"{name}_from_{other.stem}", *condition, nodeset=other)
         if point is not None:
             return point, f"from {other.stem}"

@@ -66,12 +66,12 @@ def test_trim_figures_of_known_taps():
     assert figures["bpf1_error_db"] == pytest.approx(0.3, abs=0.01)
     assert figures["bpf2_error_db"] == pytest.approx(-0.6, abs=0.01)
     assert figures["tap_error_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
-    assert figures["int1_peak_p_ua"] == pytest.approx(72, rel=1e-3)
-    assert figures["int1_peak_n_ua"] == pytest.approx(76, rel=1e-3)
+    assert figures["int1_peak_p_ua"] == pytest.approx(144, rel=1e-3)
+    assert figures["int1_peak_n_ua"] == pytest.approx(152, rel=1e-3)
     assert figures["lpf_peak_ratio"] == pytest.approx(5.5 / 3, rel=1e-3)
     assert figures["hpf_peak_ratio"] == pytest.approx(19 / 16, rel=1e-3)
     assert figures["bpf4_peak_ratio"] == pytest.approx(1.2, rel=1e-3)
-    assert figures["int1_low_ua"] == pytest.approx(52, rel=1e-3)
+    assert figures["int1_low_ua"] == pytest.approx(104, rel=1e-3)
     assert figures["lpf_floor_ratio"] == pytest.approx(0.5 / 3, rel=1e-3)
     assert figures["hpf_floor_ratio"] == pytest.approx(13 / 16, rel=1e-3)
     assert figures["bpf4_floor_ratio"] == pytest.approx(0.8, rel=1e-3)
@@ -98,7 +98,7 @@ def test_trim_tone_prints_every_figure(corner, capsys):
     fullscale.trim_tone()
     printed = spice.values(capsys.readouterr().out, ["tap_error_db", "int1_peak_n_ua", "bpf3_peak_ratio"])
     assert printed["tap_error_db"] == pytest.approx(0, abs=0.01)
-    assert printed["int1_peak_n_ua"] == pytest.approx(76, rel=1e-3)
+    assert printed["int1_peak_n_ua"] == pytest.approx(152, rel=1e-3)
 
 
 def test_trim_tone_fails_on_a_garbled_file(corner):
