@@ -119,74 +119,105 @@ xsf35 sum vdd df35 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=
 * bit 4, 16 units
 xmb4_0 db4_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_0 sum trim4 db4_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_0 db4_0 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u ; steers an off unit to vdd, so its drain never floats and the master settles at once on a code change
 xmb4_1 db4_1 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_1 sum trim4 db4_1 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_1 db4_1 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_2 db4_2 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_2 sum trim4 db4_2 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_2 db4_2 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_3 db4_3 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_3 sum trim4 db4_3 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_3 db4_3 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_4 db4_4 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_4 sum trim4 db4_4 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_4 db4_4 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_5 db4_5 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_5 sum trim4 db4_5 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_5 db4_5 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_6 db4_6 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_6 sum trim4 db4_6 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_6 db4_6 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_7 db4_7 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_7 sum trim4 db4_7 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_7 db4_7 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_8 db4_8 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_8 sum trim4 db4_8 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_8 db4_8 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_9 db4_9 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_9 sum trim4 db4_9 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_9 db4_9 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_10 db4_10 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_10 sum trim4 db4_10 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_10 db4_10 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_11 db4_11 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_11 sum trim4 db4_11 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_11 db4_11 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_12 db4_12 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_12 sum trim4 db4_12 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_12 db4_12 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_13 db4_13 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_13 sum trim4 db4_13 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_13 db4_13 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_14 db4_14 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_14 sum trim4 db4_14 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_14 db4_14 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb4_15 db4_15 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb4_15 sum trim4 db4_15 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb4_15 db4_15 trim4 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * bit 3, 8 units
 xmb3_0 db3_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_0 sum trim3 db3_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_0 db3_0 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_1 db3_1 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_1 sum trim3 db3_1 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_1 db3_1 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_2 db3_2 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_2 sum trim3 db3_2 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_2 db3_2 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_3 db3_3 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_3 sum trim3 db3_3 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_3 db3_3 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_4 db3_4 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_4 sum trim3 db3_4 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_4 db3_4 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_5 db3_5 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_5 sum trim3 db3_5 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_5 db3_5 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_6 db3_6 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_6 sum trim3 db3_6 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_6 db3_6 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb3_7 db3_7 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb3_7 sum trim3 db3_7 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb3_7 db3_7 trim3 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * bit 2, 4 units
 xmb2_0 db2_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb2_0 sum trim2 db2_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb2_0 db2_0 trim2 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb2_1 db2_1 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb2_1 sum trim2 db2_1 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb2_1 db2_1 trim2 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb2_2 db2_2 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb2_2 sum trim2 db2_2 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb2_2 db2_2 trim2 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb2_3 db2_3 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb2_3 sum trim2 db2_3 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb2_3 db2_3 trim2 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * bit 1, 2 units
 xmb1_0 db1_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb1_0 sum trim1 db1_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb1_0 db1_0 trim1 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xmb1_1 db1_1 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb1_1 sum trim1 db1_1 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb1_1 db1_1 trim1 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * bit 0, 1 unit
 xmb0_0 db0_0 iref vss vss sg13_hv_nmos w=0.6u l=8u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 xsb0_0 sum trim0 db0_0 vss sg13_hv_nmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+xdb0_0 db0_0 trim0 vdd vdd sg13_hv_pmos w=0.6u l=1u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * master pmos
 xmpm sum sum vdd vdd sg13_hv_pmos w=42u l=10u ng=42 as=16.8p ad=16.8p ps=84.8u pd=84.8u ; diode, gate shared by every i_a source; 42 fingers against 44 in the copies lift every output by 5% towards the junction capacitance at each 5 pf node

@@ -1,8 +1,9 @@
+import collections
 import os
 import re
 from pathlib import Path
 
-from . import spice
+from . import spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "filter_fixture.sp"
@@ -15,6 +16,7 @@ NODESET = re.compile(r'(?m)^\.include\s+"?benches/nodeset\.sp"?\s*$')
 # a failed operating point ends after newton, gmin and source stepping; the transient fallback is off
 # because on this netlist it runs for as long as the run is allowed
 QUICK_FAILURE = "optran 1 1 1 0 0 0"
+STEPS = 4
 
 
 def nodeset_file(corner, temp, vdd):
@@ -57,25 +59,65 @@ def sample_die():
     return bool(path) and Path(path).is_file() and "_mismatch" in Path(path).read_text()
 
 
-def run_at(title, control, temp, vdd, name, fixture_path=FIXTURE, sources=AC_INPUT):
-    """Runs the caller's lines at the given temperature and supply, set in the header, and returns ngspice's
-    output. Two starts are tried in turn: the generated nodeset of that condition, which holds the nominal die,
-    and ngspice's own guess. A mismatch sample moves the class-AB splits far enough that its own guess goes
-    first."""
+State = collections.namedtuple("State", "temp vdd code nodeset")
+
+
+def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=AC_INPUT, state=None):
+    """Runs the caller's lines on one code at the given temperature and supply, both set in the header, and
+    returns ngspice's output and the state reached, from which a later run of the same die can start.
+
+    The starts are tried in turn: the generated nodeset of that condition, which holds the nominal die at code 16,
+    and ngspice's own guess; a mismatch sample moves the class-AB splits far enough that its own guess goes first.
+    Where neither converges and a state of the same die is given, the run walks to the new code, temperature and
+    supply from that state in small steps, each starting from the one before, because Newton converges from a
+    near state where gmin and source stepping fail."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     starts = [path, False] if path.is_file() else [False]
     if sample_die():
         starts.reverse()
+    lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
     for index, start in enumerate(starts):
         label = name if index == 0 else f"{name}_retry"
-        try:
-            return spice.run(deck(title, control, sources, fixture_path, start, temp, vdd), folder(), label)
-        except spice.SimulationError as error:
-            log = folder() / f"{label}.log"
-            lost = log.is_file() and "could not be simulated successfully" in log.read_text()
-            if not lost or index == len(starts) - 1:
-                raise error
+        found = attempt(title, lines, control, temp, vdd, code, label, fixture_path, sources, start)
+        if found is not None:
+            return found
+    if state is None:
+        raise spice.SimulationError(f"{name}: no operating point, see {folder() / name}.log")
+    for step in range(1, STEPS):
+        share = step / STEPS
+        step_temp = state.temp + share * (temp - state.temp)
+        step_vdd = state.vdd + share * (vdd - state.vdd)
+        levels = trim.levels_control(trim.pin_levels(state.code, state.vdd, code, vdd, share))
+        found = attempt(title, levels, [], step_temp, step_vdd, code, f"{name}_step{step}", fixture_path, sources,
+                        state.nodeset)
+        if found is None:
+            raise spice.SimulationError(f"{name}: no operating point on the way from code {state.code}, see {folder()}")
+        state = found[1]
+    found = attempt(title, lines, control, temp, vdd, code, f"{name}_stepped", fixture_path, sources, state.nodeset)
+    if found is None:
+        raise spice.SimulationError(f"{name}: no operating point after the steps, see {folder()}")
+    return found
+
+
+def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start):
+    """One run from one start: ngspice's output and the state reached, or None where the operating point is lost."""
+    from .nodeset import read_raw, write_nodeset
+
+    lines = [*levels, "op", "set filetype=ascii", f"write {label}_op.raw", *control]
+    try:
+        text = spice.run(deck(title, lines, sources, fixture_path, start, temp, vdd), folder(), label)
+    except spice.SimulationError as error:
+        log = folder() / f"{label}.log"
+        if log.is_file() and "could not be simulated successfully" in log.read_text():
+            return None
+        raise error
+    point = read_raw(folder() / f"{label}_op.raw")
+    reached = folder() / f"{label}.nodeset"
+    if any(key.startswith("v(xdut.") for key in point):
+        write_nodeset(point, reached)
+        return text, State(temp, vdd, code, reached)
+    return text, None
 
 
 def corner():

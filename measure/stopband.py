@@ -20,9 +20,9 @@ def attenuations(rows):
 
 
 def main(fixture_path=filter.FIXTURE):
-    code = tester_search(fixture_path)
+    code, state = tester_search(fixture_path)
     response(code, ["save v(lpp) v(lpn) v(hpp) v(hpn)", "ac dec 40 1k 50meg", f"let lpf = db({filter.LPF})",
-                    f"let hpf = db({filter.HPF})", "wrdata response.txt lpf hpf"], "response", fixture_path)
+                    f"let hpf = db({filter.HPF})", "wrdata response.txt lpf hpf"], "response", fixture_path, state)
     lpf, hpf = attenuations(spice.table(filter.folder() / "response.txt", columns=3))
     print(f"code = {code}")
     print(f"lpf_atten_db = {lpf:.3f}")

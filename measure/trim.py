@@ -17,21 +17,19 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def pins_control(vector, high):
-    """Control lines that drive the trim pins with the code held in a vector."""
-    lines = [f"let trim_rest = {vector}"]
-    for pin, weight in zip(PINS, (16, 8, 4, 2, 1)):
-        lines += [f"let trim_bit = floor(trim_rest / {weight})",
-                  f"let trim_rest = trim_rest - {weight} * trim_bit",
-                  f"let trim_level = trim_bit * {high}",
-                  f"alter {pin} dc = $&trim_level"]
-    return lines
+def pin_levels(start_code, start_high, code, high, share):
+    """Trim pin levels a share of the way from one code and high level to another, as analog levels."""
+    return [(pin, first * start_high + share * (last * high - first * start_high))
+            for pin, first, last in zip(PINS, code_bits(start_code), code_bits(code))]
 
 
-def drop_control(output, code, high):
-    """Control lines that set one code and print the drop of the output at the trim frequency below 1 kHz."""
-    return ["save v(lpp) v(lpn) v(hpp) v(hpn)", f"let trial = {code}", *pins_control("trial", high),
-            f"ac lin 3 1k {TRIM_FREQUENCY:g}",  # ngspice gives a lone point for lin 2
+def levels_control(levels):
+    return [f"alter {pin} dc = {level:.6g}" for pin, level in levels]
+
+
+def drop_control(output):
+    """Control lines that print the drop of the output at the trim frequency below 1 kHz."""
+    return ["save v(lpp) v(lpn) v(hpp) v(hpn)", f"ac lin 3 1k {TRIM_FREQUENCY:g}",  # ngspice gives a lone point for lin 2
             f"let response = db({output})", "let drop = response[2] - response[0]", 'echo "drop = $&drop"']
 
 

@@ -8,10 +8,10 @@ SWEEP = "ac lin 81 1k 8.001meg"
 
 
 def main(fixture_path=filter.FIXTURE):
-    ordered = []
+    ordered, state = [], None
     for code in range(trim.CODES):
-        response(code, ["save v(lpp) v(lpn)", SWEEP, f"let gain = db({filter.LPF})", f"wrdata code{code} gain"],
-                 f"code{code}", fixture_path)
+        state = response(code, ["save v(lpp) v(lpn)", SWEEP, f"let gain = db({filter.LPF})", f"wrdata code{code} gain"],
+                         f"code{code}", fixture_path, state)
         ordered.append(trim.f3db(spice.table(filter.folder() / f"code{code}")))
     for code in (0, trim.MIDSCALE, trim.CODES - 1):
         print(f"f3db_code{code}_mhz = {ordered[code] / 1e6:.5f}")

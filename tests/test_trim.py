@@ -111,3 +111,13 @@ def test_search_takes_the_next_code_when_it_is_nearer():
 def test_search_ends_at_the_range():
     assert trim.search(one_pole_drops(1e6, []))[0] == trim.CODES - 1
     assert trim.search(one_pole_drops(1e9, []))[0] == 0
+
+
+def test_pin_levels_walk_from_one_code_to_another():
+    assert trim.pin_levels(16, 3.3, 16, 3.3, 1.0) == [(pin, level) for pin, level in zip(trim.PINS, (3.3, 0, 0, 0, 0))]
+    halfway = dict(trim.pin_levels(16, 3.3, 8, 3.0, 0.5))
+    assert halfway["vtrim4"] == pytest.approx(1.65)
+    assert halfway["vtrim3"] == pytest.approx(1.5)
+    assert halfway["vtrim0"] == 0
+    with pytest.raises(ValueError):
+        trim.pin_levels(16, 3.3, 32, 3.3, 1.0)
