@@ -22,8 +22,8 @@ xcw5 ibin 0 cparasitic c=50f
 
 * core resistor replica at the core voltage
 vrep rep 0 55m
-xrp rep rm 0 rppd w=1u l=36.1u b=0
-xrh rm 0 0 rhigh w=4u l=4.45u b=0
+xrp rep rm 0 rppd w=1u l=29.55u b=0
+xrh rm 0 0 rhigh w=4u l=9.3u b=0
 
 * die temperature for the thermal voltage
 btemp tdie 0 v=temper

@@ -81,8 +81,8 @@ xq2_60 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_61 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_62 c2 vb e2 vss npn13G2 Nx=1 selft=0
 xq2_63 c2 vb e2 vss npn13G2 Nx=1 selft=0
-xrp e2 rm vss rppd w=1u l=36.1u b=0 ; with rhigh, 10.93 kohm for 5 ua from the delta-vbe of 55 mv
-xrh rm vss vss rhigh w=4u l=4.45u b=0 ; 14.5% share, its negative tc leaves the ideality drift in i_a to cancel the same drift in the integrator
+xrp e2 rm vss rppd w=1u l=29.55u b=0 ; with rhigh, 10.93 kohm for 5 ua from the delta-vbe of 55 mv
+xrh rm vss vss rhigh w=4u l=9.3u b=0 ; 30% share, its negative tc leaves the ideality drift in i_a and covers the whole filter's own fall of about 4% at 125 c
 
 * pmos cascode gate
 xq3_0 c3 vb vss vss npn13G2 Nx=1 selft=0 ; the core density at the 5 ua of a mirror unit

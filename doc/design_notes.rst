@@ -308,42 +308,66 @@ cascode on vbcas, and gives 0.2493 of the summing-node current.
 Bias and trim
 -------------
 
-**ptat_bias.** Four npn13G2 units form the diode side and 32 the wide side of a
-delta-VBE cell without an amplifier, each unit a separate instance. The
-resistor is rppd (1 um by 41.6 um) in series with rhigh (4 um by 0.4 um),
-11 kohm in all, for 5 uA per side. An hv NMOS diode on the diode side sets the
-gate of the cascode on the wide side, which holds both collectors at one VBE,
-and the hv PMOS mirror is a wide-swing cascode. Start-up is a weak hv PMOS
-pull-up (below 0.4 uA at every corner) on a sense node that one diode-side npn
-unit pulls down once the core conducts. While the core is off, an hv NMOS
-follower from that node injects into the diode side. In operation the sense
-node sits near 10 mV, which is why that one npn reads a VCE of 11 mV in the
-full-scale transient.
+**ptat_bias.** Eight npn13G2 units form the diode side and 64 the wide side of
+a delta-VBE cell without an amplifier, each unit a separate instance, so the
+area term of the untrimmed spread is about 1.8% instead of the 2.55% of a 4:32
+core. The resistor is rppd (1 um by 36.1 um, 9.35 kohm) in series with rhigh
+(4 um by 4.45 um, 1.58 kohm), 10.93 kohm in all at 27 C, for 5 uA per side.
+An hv NMOS diode on the diode side sets the gate of the cascode on the wide
+side, which holds both collectors at one VBE, and the hv PMOS mirror is a
+wide-swing cascode whose gate branch runs on eight diode-side units at 5 uA.
+Start-up is a weak hv PMOS pull-up (below 0.4 uA at every corner) on a sense
+node that two diode-side npn units pull down once the core conducts. While
+the core is off, an hv NMOS follower from that node injects into the diode
+side.
 
-The kit's delta-VBE grows faster than V_T (1.013 and 1.041 times V_T ln 8 at
--40 and 125 C), which cancels most of the rppd slope. The series rhigh share
-that balances both ends is therefore 1.6% of the resistance at 27 C, not the
-7% estimated from the resistors alone. What is left is curvature.
+The card's ideality drifts by tnf = 1.5e-4 per K, and the delta-VBE of the
+core carries the same n(T). The integrator's gain goes as I_A / (n V_T), so the
+resistor must leave n(T) in I_A rather than make I_A / V_T flat. rhigh has a
+negative temperature coefficient (+16% at -40 C, -21% at 125 C) against the
+rppd's (-0.9% and +2.0%), and a 14.5% rhigh share gives I_A / (n V_T) a rise of
+1.3% at 125 C and a fall of 1.5% at -40 C at tt, which also covers the
+integrator's own drift from its junction capacitance and base currents. The
+first circuit's 1.6% share made I_A / V_T flat and left the ideality drift in
+the cutoff (about 4% from -40 to 125 C on the whole filter). rhigh is a 4 um by
+4.45 um body, large enough that its own mismatch stays small against the 5%
+budget.
 
-.. list-table:: benches/bias.sp
+.. list-table:: benches/bias.sp, change of I_A / (n V_T) from 27 C, schematic
    :header-rows: 1
 
    * - Corner
      - iref at 27 / -40 / 125 C (uA)
-     - vcas1, vcas2, vbcas at 27 C (V)
-     - cutoff factor at -40 / 125 C
+     - change at -40 / 125 C
    * - tt
-     - 10.03 / 7.77 / 13.28
-     - 1.85, 2.48, 1.34
-     - -0.30% / -0.16%
+     - 10.03 / 7.60 / 13.68
+     - -1.48% / +1.33%
    * - slow_cold
-     - 9.08 / 7.04 / 12.01
-     - 1.95, 2.55, 1.35
-     - -0.18% / -0.31%
+     - 8.92 / 6.75 / 12.19
+     - -1.61% / +1.53%
    * - fast_hot
-     - 11.17 / 8.65 / 14.81
-     - 1.75, 2.40, 1.34
-     - -0.36% / -0.09%
+     - 11.42 / 8.67 / 15.52
+     - -1.23% / +0.97%
+   * - ff, 3.0 V
+     - 11.42 / 8.67 / 15.52
+     - -1.23% / +0.97%
+   * - ff with wcs passives, 3.3 V
+     - 8.97 / 6.77 / 12.29
+     - -1.83% / +1.81%
+   * - ss with bcs passives, 3.3 V
+     - 11.36 / 8.65 / 15.40
+     - -1.01% / +0.68%
+
+The figures come from ``signoff sim benches/blocks.toml bias`` at each corner
+(the last three rows from the crossings in benches/blocks.toml), run at the
+commit that merged the third attempt at the signal levels.
+
+A 16:128 core with a four-unit sense device was tried first. It lost the whole
+filter's operating point at tt and slow_cold (no state from ngspice's own
+guess, and a power-up transient that stopped on a time step too small in the
+core), while the same core with one sense unit or the 4:32 core converged. The
+8:64 core with two sense units converges at every corner and still turns the
+injector off at ff, -40 C and 3.6 V (design failures).
 
 The start-up testbench (the startup row) takes its expected current from the
 PTAT law on a replica of the same kit resistors in the same run, times the last
@@ -389,6 +413,60 @@ the I_X / I_A ratios of the integrator section.
 
 That testbench was run with the first design of the cell: a 44-finger master,
 168 fingers for I_A,1 and a common I_X ratio of 1%.
+
+Operating point
+---------------
+
+The whole filter has about 3,900 nodes and 1,500 npn13G2 units, and ngspice
+finds its operating point from its own guess at some temperatures, supplies
+and codes and not at others. Small changes of the netlist move the cases that
+fail. Every whole-filter run therefore ends after Newton, gmin stepping and
+source stepping (``optran 1 1 1 0 0 0``), so that a lost operating point fails
+its bench at once and leaves its ngspice log in the run folder. No search or
+sweep has a bound in seconds. Signoff's ``minutes`` stays as a safety net.
+
+Each command bench runs one operating point a deck. The temperature and supply
+of the condition are written into the deck's header (``.temp`` and
+``.param vdd``) rather than set with ``option temp`` and ``alter``, because
+ngspice converges on this netlist far more often at a temperature that is set
+when the deck is read. Every deck starts from the generated ``.nodeset`` of its
+corner and condition, and a deck that does not converge from it is run once
+more from ngspice's own guess. A mismatch sample takes the other order,
+because its class-AB splits sit too far from the nominal die's. Where neither
+start converges and the run has reached a state of the same die before (the
+search and the sweep step from code to code), it walks to the new code,
+temperature and supply in four steps from that state, each starting from the
+one before.
+
+Most lost operating points had one cause in the end. A switched-off unit of
+trim_dac left its drain with no path but the off switch and its own mirror
+device, so that node floated, and a code change moved such nodes by volts.
+From the code 16 state, code 15 and code 8 found no operating point even with
+gmin stepping, while code 12 needed it. Each bit unit now has an hv PMOS that
+steers its current to vdd while the bit is low, and every code then converges
+from the nominal nodeset by Newton alone.
+
+The nodesets are generated by ``make nodeset`` (scripts/nodeset.py) into
+benches/nodeset/, one file for each corner at 27 C and 3.3 V (the tester's
+condition), at the corner's own temperature and supply, and at the other end
+of the temperature range at the corner's supply. They hold the 217 to 249
+nodes of the blocks and of the integrator level, not the inner nodes of the
+kit devices or of the drawn core. benches/nodeset.sp picks the corner's own
+file for the plain decks by the supply, the one corner figure that a deck can
+read when it is read. The nodeset bench finds every state without a nodeset
+where it can, then from an earlier nodeset of the same condition or of another
+corner, then by four steps of temperature and supply from a condition already
+reached (each step converges by Newton in 3 to 4 s), and last from a power-up
+transient. It refuses a state in which the start-up injector carries more than
+1% of the core current or any output or follower unit of an integrator carries
+less than 1 nA.
+
+In the sign-off run the nodeset bench checks each committed file: the state
+reached from it passes the same refusal, and where ngspice's own guess
+converges too, the two states agree (the row nodeset_agreement). The PTAT core
+still reaches its zero-current state without the start-up branch, because the
+start-up bench does not use the fixture, and the planted start-up fault still
+fails the startup row.
 
 Wire loads
 ----------
