@@ -1,10 +1,72 @@
-trim_dac codes, ratios and steps on stand-in loads
+trim_dac codes, ratios and steps with ptat_bias and the integrator loads
 .option method=gear reltol=1e-4
+
+* 32 npn13G2 units, diode connected
+.subckt diodes a
+xq0 a a 0 0 npn13G2 Nx=1 selft=0
+xq1 a a 0 0 npn13G2 Nx=1 selft=0
+xq2 a a 0 0 npn13G2 Nx=1 selft=0
+xq3 a a 0 0 npn13G2 Nx=1 selft=0
+xq4 a a 0 0 npn13G2 Nx=1 selft=0
+xq5 a a 0 0 npn13G2 Nx=1 selft=0
+xq6 a a 0 0 npn13G2 Nx=1 selft=0
+xq7 a a 0 0 npn13G2 Nx=1 selft=0
+xq8 a a 0 0 npn13G2 Nx=1 selft=0
+xq9 a a 0 0 npn13G2 Nx=1 selft=0
+xq10 a a 0 0 npn13G2 Nx=1 selft=0
+xq11 a a 0 0 npn13G2 Nx=1 selft=0
+xq12 a a 0 0 npn13G2 Nx=1 selft=0
+xq13 a a 0 0 npn13G2 Nx=1 selft=0
+xq14 a a 0 0 npn13G2 Nx=1 selft=0
+xq15 a a 0 0 npn13G2 Nx=1 selft=0
+xq16 a a 0 0 npn13G2 Nx=1 selft=0
+xq17 a a 0 0 npn13G2 Nx=1 selft=0
+xq18 a a 0 0 npn13G2 Nx=1 selft=0
+xq19 a a 0 0 npn13G2 Nx=1 selft=0
+xq20 a a 0 0 npn13G2 Nx=1 selft=0
+xq21 a a 0 0 npn13G2 Nx=1 selft=0
+xq22 a a 0 0 npn13G2 Nx=1 selft=0
+xq23 a a 0 0 npn13G2 Nx=1 selft=0
+xq24 a a 0 0 npn13G2 Nx=1 selft=0
+xq25 a a 0 0 npn13G2 Nx=1 selft=0
+xq26 a a 0 0 npn13G2 Nx=1 selft=0
+xq27 a a 0 0 npn13G2 Nx=1 selft=0
+xq28 a a 0 0 npn13G2 Nx=1 selft=0
+xq29 a a 0 0 npn13G2 Nx=1 selft=0
+xq30 a a 0 0 npn13G2 Nx=1 selft=0
+xq31 a a 0 0 npn13G2 Nx=1 selft=0
+.ends diodes
+
+* integrator k as trim_dac sees it: its input and two-vbe diodes and capacitors, the input fed by the
+* previous stage and the capacitor node held by a diode at the output quiescent current
+.subckt load iap ian iasp iasn ixp ixn vref params: iin=1u iout=1u
+xcore xp xn tp tn cp cn 0 integrator_core
+vap iap tp 0
+van ian tn 0
+vsp xp iasp 0
+vsn xn iasn 0
+vxp ixp cp 0
+vxn ixn cn 0
+iinp vref xp {iin}
+iinn vref xn {iin}
+ioutp vref cp {iout}
+ioutn vref cn {iout}
+xop cp diodes
+xon cn diodes
+xwxp xp 0 cparasitic c=25f
+xwxn xn 0 cparasitic c=25f
+.ends load
 
 vsupb vddb 0 {vdd}
 vsupd vddd 0 {vdd}
+vref vref 0 {vdd}
+.csparam supply={vdd}
 xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias
-xldb ibin ibin 0 0 sg13_hv_nmos w=8u l=4u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+vmiref iref irefd 0
+xmibin ibin ibin sibin 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=15.4e-6 pd=15.4e-6
+xribin sibin 0 0 rppd w=0.5u l=57u b=0
+xwiref irefd 0 cparasitic c=50f
+xwibin ibin 0 cparasitic c=50f
 
 * trim pins through 1k, code 15 then 16 at 2 us for the settling run
 vtrim4 tp4 0 dc 0 pwl(0 0 2u 0 2.001u {vdd})
@@ -18,155 +80,97 @@ rtrim1 tp1 trim1 1k
 vtrim0 tp0 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rtrim0 tp0 trim0 1k
 
-xdac iref trim4 trim3 trim2 trim1 trim0 ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ias1p ias1n ias2p ias2n ias3p ias3n ias4p ias4n ias5p ias5n ix1p ix1n ix2p ix2n ix3p ix3n ix4p ix4n ix5p ix5n vddd 0 trim_dac
+xdac irefd trim4 trim3 trim2 trim1 trim0 ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ias1p ias1n ias2p ias2n ias3p ias3n ias4p ias4n ias5p ias5n ix1p ix1n ix2p ix2n ix3p ix3n ix4p ix4n ix5p ix5n vddd 0 trim_dac
 
-* i_a into two-vbe loop nodes
-vmia1p ia1p la1p 0
-xqa1p la1p la1p ma1p 0 npn13G2 Nx=1 selft=0
-xqb1p ma1p ma1p 0 0 npn13G2 Nx=1 selft=0
-vmia1n ia1n la1n 0
-xqa1n la1n la1n ma1n 0 npn13G2 Nx=1 selft=0
-xqb1n ma1n ma1n 0 0 npn13G2 Nx=1 selft=0
-vmia2p ia2p la2p 0
-xqa2p la2p la2p ma2p 0 npn13G2 Nx=1 selft=0
-xqb2p ma2p ma2p 0 0 npn13G2 Nx=1 selft=0
-vmia2n ia2n la2n 0
-xqa2n la2n la2n ma2n 0 npn13G2 Nx=1 selft=0
-xqb2n ma2n ma2n 0 0 npn13G2 Nx=1 selft=0
-vmia3p ia3p la3p 0
-xqa3p la3p la3p ma3p 0 npn13G2 Nx=1 selft=0
-xqb3p ma3p ma3p 0 0 npn13G2 Nx=1 selft=0
-vmia3n ia3n la3n 0
-xqa3n la3n la3n ma3n 0 npn13G2 Nx=1 selft=0
-xqb3n ma3n ma3n 0 0 npn13G2 Nx=1 selft=0
-vmia4p ia4p la4p 0
-xqa4p la4p la4p ma4p 0 npn13G2 Nx=1 selft=0
-xqb4p ma4p ma4p 0 0 npn13G2 Nx=1 selft=0
-vmia4n ia4n la4n 0
-xqa4n la4n la4n ma4n 0 npn13G2 Nx=1 selft=0
-xqb4n ma4n ma4n 0 0 npn13G2 Nx=1 selft=0
-vmia5p ia5p la5p 0
-xqa5p la5p la5p ma5p 0 npn13G2 Nx=1 selft=0
-xqb5p ma5p ma5p 0 0 npn13G2 Nx=1 selft=0
-vmia5n ia5n la5n 0
-xqa5n la5n la5n ma5n 0 npn13G2 Nx=1 selft=0
-xqb5n ma5n ma5n 0 0 npn13G2 Nx=1 selft=0
+* integrators at the input and output quiescent currents of the filter at tt and code 16
+xl1 ia1p ia1n ias1p ias1n ix1p ix1n vref load iin=48.5u iout=43.7u
+xl2 ia2p ia2n ias2p ias2n ix2p ix2n vref load iin=17.2u iout=15.1u
+xl3 ia3p ia3n ias3p ias3n ix3p ix3n vref load iin=9.2u iout=6.1u
+xl4 ia4p ia4n ias4p ias4n ix4p ix4n vref load iin=3.8u iout=4.4u
+xl5 ia5p ia5n ias5p ias5n ix5p ix5n vref load iin=1.4u iout=2.7u
 
-* i_a sinks on one-vbe input nodes fed by the pickoff stand-in
-ifs1p vddd ls1p 120u
-xqs1p ls1p ls1p 0 0 npn13G2 Nx=1 selft=0
-vmias1p ls1p ias1p 0
-ifs1n vddd ls1n 120u
-xqs1n ls1n ls1n 0 0 npn13G2 Nx=1 selft=0
-vmias1n ls1n ias1n 0
-ifs2p vddd ls2p 30u
-xqs2p ls2p ls2p 0 0 npn13G2 Nx=1 selft=0
-vmias2p ls2p ias2p 0
-ifs2n vddd ls2n 30u
-xqs2n ls2n ls2n 0 0 npn13G2 Nx=1 selft=0
-vmias2n ls2n ias2n 0
-ifs3p vddd ls3p 9.4u
-xqs3p ls3p ls3p 0 0 npn13G2 Nx=1 selft=0
-vmias3p ls3p ias3p 0
-ifs3n vddd ls3n 9.4u
-xqs3n ls3n ls3n 0 0 npn13G2 Nx=1 selft=0
-vmias3n ls3n ias3n 0
-ifs4p vddd ls4p 5.8u
-xqs4p ls4p ls4p 0 0 npn13G2 Nx=1 selft=0
-vmias4p ls4p ias4p 0
-ifs4n vddd ls4n 5.8u
-xqs4n ls4n ls4n 0 0 npn13G2 Nx=1 selft=0
-vmias4n ls4n ias4n 0
-ifs5p vddd ls5p 2.9u
-xqs5p ls5p ls5p 0 0 npn13G2 Nx=1 selft=0
-vmias5p ls5p ias5p 0
-ifs5n vddd ls5n 2.9u
-xqs5n ls5n ls5n 0 0 npn13G2 Nx=1 selft=0
-vmias5n ls5n ias5n 0
-
-* i_x into capacitor nodes
-vmix1p ix1p lx1p 0
-xqx1p lx1p lx1p 0 0 npn13G2 Nx=1 selft=0
-vmix1n ix1n lx1n 0
-xqx1n lx1n lx1n 0 0 npn13G2 Nx=1 selft=0
-vmix2p ix2p lx2p 0
-xqx2p lx2p lx2p 0 0 npn13G2 Nx=1 selft=0
-vmix2n ix2n lx2n 0
-xqx2n lx2n lx2n 0 0 npn13G2 Nx=1 selft=0
-vmix3p ix3p lx3p 0
-xqx3p lx3p lx3p 0 0 npn13G2 Nx=1 selft=0
-vmix3n ix3n lx3n 0
-xqx3n lx3n lx3n 0 0 npn13G2 Nx=1 selft=0
-vmix4p ix4p lx4p 0
-xqx4p lx4p lx4p 0 0 npn13G2 Nx=1 selft=0
-vmix4n ix4n lx4n 0
-xqx4n lx4n lx4n 0 0 npn13G2 Nx=1 selft=0
-vmix5p ix5p lx5p 0
-xqx5p lx5p lx5p 0 0 npn13G2 Nx=1 selft=0
-vmix5n ix5n lx5n 0
-xqx5n lx5n lx5n 0 0 npn13G2 Nx=1 selft=0
-
-xcw1 iref 0 cparasitic c=50f
+* wire loads between blocks
+xwia1p ia1p 0 cparasitic c=50f
+xwia1n ia1n 0 cparasitic c=50f
+xwia2p ia2p 0 cparasitic c=50f
+xwia2n ia2n 0 cparasitic c=50f
+xwia3p ia3p 0 cparasitic c=50f
+xwia3n ia3n 0 cparasitic c=50f
+xwia4p ia4p 0 cparasitic c=50f
+xwia4n ia4n 0 cparasitic c=50f
+xwia5p ia5p 0 cparasitic c=50f
+xwia5n ia5n 0 cparasitic c=50f
+xwix1p ix1p 0 cparasitic c=50f
+xwix1n ix1n 0 cparasitic c=50f
+xwix2p ix2p 0 cparasitic c=50f
+xwix2n ix2n 0 cparasitic c=50f
+xwix3p ix3p 0 cparasitic c=50f
+xwix3n ix3n 0 cparasitic c=50f
+xwix4p ix4p 0 cparasitic c=50f
+xwix4n ix4n 0 cparasitic c=50f
+xwix5p ix5p 0 cparasitic c=50f
+xwix5n ix5n 0 cparasitic c=50f
 
 .control
-save vddd xdac.sum xdac.nm xdac.px vsupd#branch vmia1p#branch vmia1n#branch vmia2p#branch vmia2n#branch vmia3p#branch vmia3n#branch vmia4p#branch vmia4n#branch vmia5p#branch vmia5n#branch vmix1p#branch vmix1n#branch vmix2p#branch vmix2n#branch vmix3p#branch vmix3n#branch vmix4p#branch vmix4n#branch vmix5p#branch vmix5n#branch vmias1p#branch vmias3p#branch vmias3n#branch ia3p ias3p ix3p
-op
-let vsupply = v(vddd)
+optran 1 1 1 0 0 0
 
-* results live in the const plot, every op opens a new plot
+* i_a of each stage over i_a,3 as b_k s_k / a_k sets it
 setplot const
-let vsupply = op1.vsupply
+let targets = vector(5)
+let targets[0] = 9.7082
+let targets[1] = 3.2361
+let targets[2] = 1
+let targets[3] = 1.2361
+let targets[4] = 1.2361
 let ia3 = vector(32)
 let steps = vector(31)
 let code = 0
-let k = 0
 let monotonic = 1
+
+
+save all
 while code < 32
   let v4 = floor(code / 16)
   let v3 = floor(code / 8) - 2 * floor(code / 16)
   let v2 = floor(code / 4) - 2 * floor(code / 8)
   let v1 = floor(code / 2) - 2 * floor(code / 4)
   let v0 = code - 2 * floor(code / 2)
-  let level4 = v4 * vsupply
-  alter vtrim4 dc = $&level4
-  let level3 = v3 * vsupply
-  alter vtrim3 dc = $&level3
-  let level2 = v2 * vsupply
-  alter vtrim2 dc = $&level2
-  let level1 = v1 * vsupply
-  alter vtrim1 dc = $&level1
-  let level0 = v0 * vsupply
-  alter vtrim0 dc = $&level0
+  foreach bit 4 3 2 1 0
+    let level = v{$bit} * supply
+    alter vtrim{$bit} dc = $&level
+  end
   op
-  let ia3p_ua = vmia3p#branch * 1e6
-  let ias3p_ua = vmias3p#branch * 1e6
-  let ix3p_ua = vmix3p#branch * 1e6
-  let ia1p_ua = vmia1p#branch * 1e6
-  let ratio13 = vmia1p#branch / vmia3p#branch
-  let isrc = vmia1p#branch + vmix1p#branch + vmia1n#branch + vmix1n#branch + vmia2p#branch + vmix2p#branch + vmia2n#branch + vmix2n#branch + vmia3p#branch + vmix3p#branch + vmia3n#branch + vmix3n#branch + vmia4p#branch + vmix4p#branch + vmia4n#branch + vmix4n#branch + vmia5p#branch + vmix5p#branch + vmia5n#branch + vmix5n#branch
-  * 336.2 ua is the sum of the sink stand-in feeds
-  let idd_dac_ua = (-vsupd#branch - isrc) * 1e6 - 336.2
-  let ia3[code] = vmia3p#branch
+  let ia3p_ua = v.xl3.vap#branch * 1e6
+  let ias3p_ua = v.xl3.vsp#branch * 1e6
+  let ix3p_ua = v.xl3.vxp#branch * 1e6
+  let ia1p_ua = v.xl1.vap#branch * 1e6
+  let ratio13 = v.xl1.vap#branch / v.xl3.vap#branch
+  let isrc = 0
+  foreach stage 1 2 3 4 5
+    let isrc = isrc + v.xl{$stage}.vap#branch + v.xl{$stage}.van#branch + v.xl{$stage}.vxp#branch + v.xl{$stage}.vxn#branch
+  end
+  let idd_dac_ua = (-vsupd#branch - isrc) * 1e6
+  let ia3[code] = v.xl3.vap#branch
   echo "code $&code"
   print ia3p_ua ias3p_ua ix3p_ua ia1p_ua ratio13 idd_dac_ua
-  if code = 14
-    let r1 = vmia1p#branch / vmia3p#branch / 12.944
-    let r2 = vmia2p#branch / vmia3p#branch / 3.236
-    let r4 = vmia4p#branch / vmia3p#branch / 0.618
-    let r5 = vmia5p#branch / vmia3p#branch / 0.309
-    let err1_pct = 100 * (r1 - 1)
-    let err2_pct = 100 * (r2 - 1)
-    let err4_pct = 100 * (r4 - 1)
-    let err5_pct = 100 * (r5 - 1)
-    let sink_match_pct = 100 * (vmias3p#branch / vmia3p#branch - 1)
-    let sink1_match_pct = 100 * (vmias1p#branch / vmia1p#branch - 1)
-    let ix_ratio_pct = 100 * vmix3p#branch / vmia3p#branch
-    print err1_pct err2_pct err4_pct err5_pct sink_match_pct sink1_match_pct ix_ratio_pct
-    print v(ia3p) v(ias3p) v(ix3p) v(xdac.sum) v(xdac.nm) v(xdac.px)
+  if code = 16
+    foreach stage 1 2 3 4 5
+      let index = $stage - 1
+      let err{$stage}_pct = 100 * (v.xl{$stage}.vap#branch / v.xl3.vap#branch / targets[index] - 1)
+      let sink{$stage}_match_pct = 100 * (v.xl{$stage}.vsp#branch / v.xl{$stage}.vap#branch - 1)
+      let ix{$stage}_ratio_pct = 100 * v.xl{$stage}.vxp#branch / v.xl{$stage}.vap#branch
+      let halves{$stage}_err_pct = 100 * (v.xl{$stage}.van#branch / v.xl{$stage}.vap#branch - 1)
+    end
+    print err1_pct err2_pct err4_pct err5_pct
+    print sink1_match_pct sink2_match_pct sink3_match_pct sink4_match_pct sink5_match_pct
+    print ix1_ratio_pct ix2_ratio_pct ix3_ratio_pct ix4_ratio_pct ix5_ratio_pct halves1_err_pct
+    print v(ia3p) v(ias3p) v(ix3p) v(xdac.sum) v(xdac.nm) v(xdac.px) v(xdac.nd) v(xdac.ns)
   end
+  setplot const
   let code = code + 1
 end
 
+let k = 0
 while k < 31
   let steps[k] = 100 * (ia3[k + 1] / ia3[k] - 1)
   if steps[k] <= 0
@@ -182,9 +186,9 @@ print step_max_pct step_min_pct span_down_pct span_up_pct monotonic
 
 * code 15 to 16 with 1 ns pin edges
 tran 10n 10u 0 20n
-meas tran ia3_before find vmia3p#branch at=1.9u
-meas tran ia3_after find vmia3p#branch at=10u
-let deviation = abs(vmia3p#branch / ia3_after - 1)
+meas tran ia3_before find v.xl3.vap#branch at=1.9u
+meas tran ia3_after find v.xl3.vap#branch at=10u
+let deviation = abs(v.xl3.vap#branch / ia3_after - 1)
 let t_settle = 0
 meas tran t_settle when deviation=0.002 cross=last
 let settle_us = (t_settle - 2u) * 1e6
