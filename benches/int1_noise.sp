@@ -2,11 +2,13 @@ integrator input noise at the first stage operating point
 
 .include cells/integrator.sp
 
-.param ia=48.4u icm=46u ix={0.00291*ia}
-.param vnorton=0.8
+* integrator 1 in the filter at tt and code 16: i_a 39.4 ua, 48.5 ua in the input diodes, i_x 0.136% of i_a
+.param ia=39.4u icm=48.5u ix={0.00136*ia}
+.param vnorton=0.68
+.csparam ia={ia} icm={icm}
 
 vsupply vdd 0 {vdd}
-xdut inp inn outp outn iap ian ixp ixn vcas2 vdd 0 integrator
+xdut inp inn outp outn iap ian ixp ixn vcas2 vdd 0 integrator lead=5
 
 * norton inputs and one floating source for the differential drive
 iinp 0 inp {icm+vnorton/1meg}
@@ -31,7 +33,7 @@ xqrep1 rep1 rep1 0 0 npn13G2 Nx=1 selft=0
 xwcas vcas2 0 cparasitic c=50f
 
 * pickoff stand-in
-vcascode vcas1 0 1.8
+vcascode vcas1 0 1.85
 vsensep outp sp 0
 vsensen outn sn 0
 xmcp dp vcas1 sp 0 sg13_hv_nmos w=20u l=0.5u ng=4 as=3.8p ad=3.8p ps=25.7u pd=25.7u
@@ -46,6 +48,7 @@ xwoutp outp 0 cparasitic c=25f
 xwoutn outn 0 cparasitic c=25f
 
 .control
+optran 1 1 1 0 0 0
 save vsensep#branch vsensen#branch dp dn
 
 op
@@ -71,8 +74,8 @@ echo "noise_freq_hz = $&fnoise"
 * shot noise of the loop, 2 q i_in (1 + r + sqrt(r)) per side and two sides in the difference
 * the full form counts the follower and the output device separately, 2 sqrt(r)
 let qe = 1.602177e-19
-let iin = 46e-6
-let r = 46e-6 / 48.4e-6
+let iin = icm
+let r = icm / ia
 let noise_hand = sqrt(2 * 2 * qe * iin * (1 + r + sqrt(r))) * 1e12
 let ratio = noise_sim / noise_hand
 let noise_hand_full = sqrt(2 * 2 * qe * iin * (1 + r + 2 * sqrt(r))) * 1e12
@@ -80,6 +83,8 @@ echo "noise_sim_pa = $&noise_sim"
 echo "noise_hand_pa = $&noise_hand"
 echo "noise_ratio = $&ratio"
 echo "noise_hand_full_pa = $&noise_hand_full"
+let ratio_full = noise_sim / noise_hand_full
+echo "noise_ratio_full = $&ratio_full"
 .endc
 
 .end

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vocm}
 
 * integrator 5 next copies, hv pmos stand-in
-iinp pgp 0 2u
-iinn pgn 0 2u
+iinp pgp 0 3.5u
+iinn pgn 0 3.5u
 xpdp pgp pgp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=6 as=10.9e-12 ad=5.44e-12 ps=48.8e-6 pd=24.4e-6
 xpdn pgn pgn vdd vdd sg13_hv_pmos w=32u l=0.5u ng=6 as=10.9e-12 ad=5.44e-12 ps=48.8e-6 pd=24.4e-6
 xpcp ip pgp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=6 as=10.9e-12 ad=5.44e-12 ps=48.8e-6 pd=24.4e-6
@@ -24,9 +24,9 @@ rln lpn vcm 4k noisy=0
 clp lpp vcm 1p
 cln lpn vcm 1p
 
-* summing-node stand-in, integrator 1 input diodes at 46 ua
-isp vdd s1p 46u
-isn vdd s1n 46u
+* summing-node stand-in, integrator 1 input diodes at 48.5 ua
+isp vdd s1p 48.5u
+isn vdd s1n 48.5u
 vsp s1p sp 0
 vsn s1n sn 0
 xqsp0 sp sp 0 0 npn13G2 Nx=1 selft=0
@@ -107,11 +107,12 @@ chp hpp vcm 1p
 chn hpn vcm 1p
 
 .control
+optran 1 1 1 0 0 0
 save v(vcm) v(lpp) v(lpn) v(hpp) v(hpn) v(inp) i(vip) i(vin) v(xom.cp) v(xom.cn) v(xom.mp) v(xhp.cp) v(sp) v(vbcas) i(vsp) @rlp[i] @rln[i] @rhp[i] i(vdd)
 op
 let iin_ua = i(vip)*1e6
 let ratio_q = (v(vcm)-v(lpp))/4e3/i(vip)
-let hpf_ratio_q = (v(vcm)-v(hpp))/4e3/46e-6
+let hpf_ratio_q = (v(vcm)-v(hpp))/4e3/48.5e-6
 let pin_q = v(lpp)
 let hpf_pin_q = v(hpp)
 let vce_mirror_q = v(xom.cp)
@@ -121,9 +122,9 @@ let vce_hpf_cascode_q = v(hpp)-v(xhp.cp)
 let idd_ua = -i(vdd)*1e6
 print iin_ua ratio_q hpf_ratio_q pin_q hpf_pin_q vce_mirror_q vce_cascode_q vce_replica_q vce_hpf_cascode_q idd_ua
 
-* class-ab peak, 36 ua into one half and 0.11 ua into the other
-alter iinp dc = 36.1u
-alter iinn dc = 0.111u
+* class-ab peak of the stage 5 copies at the 1 mhz full scale, tt
+alter iinp dc = 61.1u
+alter iinn dc = 0.22u
 op
 let iin_pk_ua = i(vip)*1e6
 let ratio_pk = (v(vcm)-v(lpp))/4e3/i(vip)
