@@ -1157,3 +1157,281 @@ signal, which the hv PMOS stack does not leave room for at 3.0 V.
    * - dynamic range at fast_hot 2 dB under tt (58.87 dB)
      - shot noise follows the PTAT currents and resistor noise the temperature, and the untrimmed code 16 cutoff of 5.46 MHz leaves the noise band flat up to 4.6 MHz
      - open; scale 2.5 gave 59.85 dB at fast_hot at 0.953 mA
+
+Block testbenches
+-----------------
+
+The block testbenches were brought up to the third attempt at the signal levels.
+Every figure in this section is from the schematic, run with
+``signoff sim benches/blocks.toml BENCH --corner CORNER --schematic`` at code 16
+where the trim DAC takes part. The quiescent currents and full-scale peaks that
+the benches apply were read from the whole filter at tt and code 16 (an
+operating point and 200 mVpp tones at 1 MHz and 4.6 MHz on the deck that
+``signoff sim signoff/foslogfilter.toml taps --corner tt`` writes).
+
+.. list-table:: Currents of the whole filter at tt, code 16, per half (uA)
+   :header-rows: 1
+
+   * - Stage
+     - input diodes
+     - I_A
+     - pickoff input
+     - pickoff input peak, 1 MHz
+     - pickoff input peak, 4.6 MHz
+   * - 1
+     - 48.5
+     - 39.4
+     - 51.3
+     - 80.7
+     - 341.5
+   * - 2
+     - 17.2
+     - 13.2
+     - 18.3
+     - 27.7
+     - 292.7
+   * - 3
+     - 9.2
+     - 4.1
+     - 7.6
+     - 19.5
+     - 150.6
+   * - 4
+     - 3.8
+     - 5.1
+     - 5.5
+     - 45.3
+     - 97.9
+   * - 5
+     - 1.4
+     - 5.1
+     - 3.5
+     - 61.1
+     - 35.8
+
+The feedback copies add 42.8 uA to the summing node of each half, and the input
+stage 5.6 uA (its fold output less its 41 uA sink).
+
+**pickoff.** One stage fixture is instantiated five times with the ``ratio``,
+``next`` and ``unit`` of the filter. An npn mirror of 32 units drives each
+pickoff at its quiescent input, the next copies flow into the 32 input diodes
+of the next integrator (into the output mirror after stage 5), and the five
+feedback copies meet on one summing node of 32 diodes per half with the HPF
+replica and a 5.7 uA source for the input stage. vcas1 comes from ptat_bias.
+
+.. list-table:: Pickoff bench at tt
+   :header-rows: 1
+
+   * - Stage
+     - next copy error
+     - feedback copy error
+     - pole (MHz)
+     - overdrive at the 1 MHz peak (V)
+     - overdrive at the 4.6 MHz peak (V)
+   * - 1
+     - 0.11%
+     - 0.11%
+     - 201
+     - 0.11
+     - 0.35
+   * - 2
+     - 0.09%
+     - 0.09%
+     - 121
+     - 0.06
+     - 0.49
+   * - 3
+     - 0.09%
+     - 0.08%
+     - 87
+     - 0.08
+     - 0.52
+   * - 4
+     - 1.20%
+     - 0.09%
+     - 99
+     - 0.28
+     - 0.97
+   * - 5
+     - 0.06%
+     - 0.08%
+     - 61
+     - 0.38
+     - 0.23
+
+The next copy of stage 4 is 1.2% high at every supply from 3.0 V to 3.6 V. Its
+width is a quarter of a half unit, 4.5 um in one finger, so it does not keep the
+6 um finger of its mirror device. The whole filter shows the same error (1.385 uA
+against 1.369 uA). At the 1 MHz peak the stage 5 mirror holds 0.38 V of
+overdrive with 0.12 V across the mirror device, and at the 4.6 MHz peak the
+stage 4 mirror reaches 0.97 V with 0.07 V, so both run in triode at their peaks.
+The copies draw 155.5 uA and the five cascode-gate branches 2.2 uA.
+
+**trim_dac.** ptat_bias is the reference. Each I_A source, sink and I_X copy
+is loaded by an ``integrator_core`` whose input node is fed at the input current
+of its stage and whose capacitor node is held by 32 diodes at its output
+current. The I_A ratio to stage 3 is checked against ``b_k s_k / a_k`` (9.708,
+3.236, 1, 1.236 and 1.236).
+
+.. list-table:: Trim DAC bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - I_A,1 and I_A,3 at code 16 (uA)
+     - 39.37, 4.120
+   * - I_A ratio error, stages 1, 2, 4 and 5
+     - -1.55%, -1.03%, -0.48%, -0.48%
+   * - sink against source, every stage
+     - -0.62% to -0.71%
+   * - I_X / I_A, stages 1 to 5
+     - 0.136%, 0.160%, 0.197%, 0.256%, 0.256%
+   * - largest and smallest step
+     - 2.75%, 1.50%, monotonic
+   * - span from code 16, down and up
+     - 30.5%, 28.5%
+   * - own supply current at code 16 (uA)
+     - 21.8
+   * - code 15 to 16, step and settling to 0.2%
+     - 1.88%, 5.0 us
+
+The finger counts alone give -0.16%, -0.16%, -0.43% and -0.43%, so the I_A
+sources of stages 1 and 2 are a further 1.4% and 0.9% low in the cell. The
+whole filter gives the same ratio (9.557).
+
+**int1_noise.** At the operating point of integrator 1 in the filter (I_A of
+39.4 uA, 48.5 uA in the input diodes, so r = 1.23, I_X at 0.136% of I_A and
+lead 5), the input noise at 1 MHz is 11.85 pA/sqrt(Hz). The hand formula
+2 q I_in (1 + r + 2 sqrt(r)) on both halves gives 11.76 pA/sqrt(Hz), 0.8%
+below the simulation. The form with a single sqrt(r) term gives 10.19
+pA/sqrt(Hz). The unity-gain frequency is 44.1 MHz and the output current
+51.2 uA, as at the pickoff 1 input in the filter.
+
+**input_stage.** The bench now biases the stage from ptat_bias and loads each
+summing node with the 32 input diodes, the HPF replica and the feedback copies
+as a DC source of 4.27 times ibin (42.8 uA at tt), which follows the PTAT bias
+as the pickoff outputs do. The overload step is a second transient on the same
+stage.
+
+.. list-table:: Input stage bench, 1 MHz, 200 mVpp
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - HD3 (dB)
+     - -47.7
+     - -35.6
+     - -37.0
+   * - transconductance, differential (uA/V)
+     - 703
+     - 641
+     - 729
+   * - summing-node diodes, standing and smallest (uA)
+     - 48.5, 14.2
+     - 32.1, 1.9
+     - 78.3, 47.5
+   * - pair VCE, smallest and largest (V)
+     - 0.38, 0.51
+     - 0.25, 0.39
+     - 0.57, 0.71
+   * - noise at the summing node, 1 MHz, differential (pA/sqrt(Hz))
+     - 8.5
+     - 7.2
+     - 9.9
+   * - VDD current (uA)
+     - 220
+     - 147
+     - 343
+
+The stage itself distorts, at its fold diode node. Substitution runs on copies
+of the bench replaced one part at a time:
+
+.. list-table:: Input stage HD3 with parts replaced (dB)
+   :header-rows: 1
+
+   * - Replacement
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none
+     - -47.7
+     - -35.6
+     - -37.0
+   * - summing node held at its quiescent voltage
+     - -47.9
+     -
+     -
+   * - fold copies ideal, twice the real diode current
+     - -47.0
+     -
+     -
+   * - pair DC source ideal
+     - -54.8
+     - -32.7
+     - -58.6
+   * - fold ideal, diode node held and copies ideal
+     - -57.2
+     -
+     - -58.7
+   * - none, tone at 100 kHz
+     - -48.1
+     -
+     -
+   * - pair DC source ideal, tone at 100 kHz
+     - -60.7
+     -
+     -
+   * - pair collector current alone
+     - -57.7
+     - -51.4
+     - -64.3
+
+The pair itself gives -57.7 dB at tt as designed, and the load and the fold
+copies add nothing. The fold diode node swings by 0.62 Vpp at tt, because the
+diode carries 24 uA and the signal (5 to 40 uA). The 36 uA pair DC source has
+that node as its drain, with 0.59 V of VSD at rest and 0.27 V at the top of the
+swing against a VDSAT of 0.27 V, so its current moves with the signal (0.38 uA
+peak at tt). At fast_hot the same source holds 0.44 V at rest against a VDSAT
+of 0.39 V and goes into triode (3.6 uA peak), which alone takes the stage from
+-58.6 dB to -37.0 dB. The rest at tt is the gate charge of the fold diode node,
+which costs 6 dB at 1 MHz against 100 kHz with the source ideal. At slow_cold
+the PTAT standing current of the fold diode falls to 16 uA while the signal
+peak, set by the emitter resistors, stays at 16 uA, so the diode cuts off
+(2 nA at its smallest) and the stage clips whatever the DC source does.
+
+In the filter the summing node behaves better than this bench: under the 1 MHz
+full-scale tone at tt its diodes carry 82 to 101 uA, because the class-AB
+feedback copies rise with the signal. The bench with its constant feedback
+source is the harder load, but it no longer cuts off at tt and fast_hot.
+
+**Other block benches at tt.** bias prints iref and ibin of 7.60 to 13.68 uA
+over -40 C to 125 C and a cutoff drift of -1.48% to 1.33%. output_mirror now
+runs with the stage 5 copies at 3.5 uA and their 61.1 uA peak and the summing
+node at 48.5 uA, and gives 0.498 (LPF) and 0.1247 (HPF) of the input current.
+integrator and int5_thd run, but still at the operating points of the first
+circuit (stage 3 at 3.74 uA, stage 5 at 1.16 uA with a 28.8 uA drive), and
+int5_thd prints -46.4 dB.
+
+.. list-table:: Failures met on the block testbenches
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the taps deck of the whole filter stopped at its include of the nodeset
+     - the generated nodesets were not yet on the branch
+     - the branch was brought up to them
+   * - input stage HD3 of -43.5 dB at tt and -32.9 dB at ss with bcs passives
+     - the feedback stand-in of 27.75 uA left the summing diodes 33.4 uA against a 35 uA signal peak, so the node cut off
+     - feedback stand-in at the filter's 42.8 uA, scaled with ibin
+   * - no operating point at slow_cold with a second input stage and ptat_bias for the overload step
+     - gmin and source stepping failed on the second bias cell
+     - overload run on the same stage through a series pulse source
+   * - trim_dac err4_pct near 99%
+     - the expected ratios were those of the first circuit, before I_A,4 and I_A,5 were raised by 2 and 4
+     - expected ratios from b_k s_k / a_k, checked at code 16
+   * - trim_dac steps of exactly 0% to 3% for the lowest codes
+     - a loop index in the code 16 branch overwrote the index of the step loop, a vector of the constants plot
+     - separate names
