@@ -1413,6 +1413,9 @@ node at 48.5 uA, and gives 0.498 (LPF) and 0.1247 (HPF) of the input current.
 integrator and int5_thd run, but still at the operating points of the first
 circuit (stage 3 at 3.74 uA, stage 5 at 1.16 uA with a 28.8 uA drive), and
 int5_thd prints -46.4 dB.
+The nodeset bench reaches all three tt conditions (27 C from the committed
+nodeset, -40 C and 125 C from ngspice's own guess) with the start-up injector
+off and 63.7 nA in the smallest loop unit.
 
 .. list-table:: Failures met on the block testbenches
    :header-rows: 1
