@@ -535,8 +535,8 @@ Design failures
      - I_X above the base-current loss put a pole in the right half plane in every stage
      - I_X lowered under half of the base-current loss, so every integrator is lossy
    * - whole-filter operating point not found at the fast process at 27 C and 3.3 V (the trim search of the fast_hot rows), with or without I_X
-     - not found yet; gmin and source stepping fail and the transient fallback runs for hours. A 10 Gohm shunt at every node converges, but moves the response by 0.1 to 0.3 dB at tt
-     - open; a search that loses its operating point is ended after 5 minutes and the rows stand in the pending list
+     - a switched-off trim unit left its drain floating, and the search moved the temperature with ``option temp``
+     - every off unit steered to vdd, the temperature set in each deck's header, generated nodesets (operating point)
    * - two-tone and step transients of the whole filter lost their operating point at tt
      - reltol = 1e-4 in those decks
      - the default reltol; method = gear kept for the transient
@@ -544,11 +544,23 @@ Design failures
      - the 1 ns step did not put a whole number of 18.4 MHz periods in the window
      - a step of 4.3478 us / 4000
    * - trimmed cutoff at slow_cold and 125 C of 4.29 to 4.48 MHz, two samples at code 31
-     - the whole filter loses about 4% of cutoff from -40 to 125 C, which the PTAT law does not follow, and the slow corner needs codes near the top
-     - open; the temperature coefficient of the PTAT resistor can absorb the slope
+     - the 1.6% rhigh share made I_A / V_T flat and left the card's ideality drift in the cutoff, and the slow corner needs codes near the top
+     - rhigh share raised (see the rows below); seeds at the top code stay open
    * - 32-code trim sweep without a value at tt and slow_cold
-     - the operating point is lost at one of the codes
-     - open
+     - the operating point is lost at one of the codes, the floating drains of the off trim units
+     - off units steered to vdd, one operating point a deck
+   * - no whole-filter operating point at tt and slow_cold with a 16:128 PTAT core and a four-unit sense device
+     - not found; the same core with one sense unit converged, as did 4:32
+     - 8:64 core with two sense units
+   * - no operating point on the extracted core where the schematic core converged in 9 s
+     - the 52 shorted dummy npn13G2 of the ring, at zero current with the kit's default self-heating
+     - the ring drawn from the kit cell without emitter window, heat marker and contacts, so it is no device
+   * - nodeset of the nominal die lost the operating point of some seeds and codes, and even the exact state as a nodeset failed at fast_hot and 125 C
+     - a nodeset holds 249 of about 3,900 nodes while the rest start from zero
+     - each run tries the nodeset, the same die's last state, steps from that state and ngspice's own guess in turn, and conditions whose own guess converged start from it
+   * - trimmed cutoff 3% to 5% low at slow_cold and 125 C with the 14.5% rhigh share
+     - the whole filter on the extracted core falls faster with temperature than I_A / (n V_T)
+     - rhigh share 30%
    * - ngspice found one point for ``ac lin 2``
      - ngspice's lin sweep
      - the trim search sweeps three points, 1 kHz to 4.6 MHz
@@ -558,6 +570,39 @@ Missed rows
 
 Each attempt names what changed, the figure at tt and the run that made it
 (signoff sim of the row's bench on the schematic).
+
+After three attempts the analysis puts thd out of reach with these blocks:
+every node that carries the logarithm of a class-AB current takes a charge
+current that is a distorted copy of the signal's derivative, set by its
+capacitance and the swing depth, and each step of internal scale trades about
+1 dB of THD for 3 dB of dynamic range. The block runs of the present input
+stage add a second floor at the corners: its fold diode node gives -47.7 dB of
+HD3 at tt, -35.6 dB at slow_cold, where the fold diode's 24 uA falls to 16 uA
+and cuts off at the signal peak, and -37.0 dB at fast_hot, where the pair's DC
+source runs into triode (block testbenches). Raising the fold diode's
+standing current and giving the DC source more VSD is the next change; it was
+not made, because it moves the noise and the supply that the third attempt
+balanced. dynamic_range is short by 1.1 dB at fast_hot only and is not shown
+out of reach.
+
+**cutoff_trimmed** (4.37 to 4.83 MHz, 8 seeds, -40 and 125 C)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - first circuit, 4:32 PTAT core, 1.6% rhigh share
+     - tt met (4.42 to 4.77 MHz); slow_cold down to 4.29 MHz at 125 C; no operating point at fast_hot (signoff run at commit cdf2656)
+   * - 2
+     - 8:64 PTAT core, 14.5% rhigh share, operating point found at every code, extracted core
+     - slow_cold at 125 C: codes 19 to 31, 4.01 to 4.50 MHz, four of eight seeds under 4.37 MHz (trimmed bench at slow_cold, commit a7493ce)
+   * - 3
+     - rhigh share 30%, so that the whole filter's fall at 125 C is taken up
+     - RESULT_CUTOFF_ATTEMPT3
+
 
 **dynamic_range** (at least 60 dB)
 
@@ -573,6 +618,9 @@ Each attempt names what changed, the figure at tt and the run that made it
    * - 2
      - phase-lead replicas, peaking removed
      - 55.3 dB (noise bench, tt)
+   * - 3
+     - split input copies at stages 4 and 5, degenerated I_A sources and sinks, internal full scale doubled with a 1:2 fold and a 2:1 output mirror, 47 uA standing at the summing node
+     - 60.85 dB at tt, 62.21 dB at slow_cold, 58.87 dB at fast_hot (noise bench on copies of the schematic with a tt nodeset, signal levels, third attempt)
 
 After those attempts the first node scale was lowered from 4 to 3 to hold the
 supply under 1 mA with the lifted trim centre, which cost 1.1 dB: 54.2 dB at
@@ -601,6 +649,9 @@ that makes it, and the supply is already at 0.96 mA of the 1 mA limit.
    * - 2
      - a standing 5 uA added to each input of the output mirror, to keep its low-current half fast (a copy of the top level on the thd testbench, not kept)
      - THD 1.62%, no change (-35.8 dB)
+   * - 3
+     - the same changes as the third dynamic_range attempt, and half-width mirrors in the stage 4 and 5 pickoffs
+     - -36.17 dB at tt, -37.03 dB at slow_cold, -33.35 dB at fast_hot (thd bench on copies of the schematic, signal levels, third attempt); the best of the attempt was -38.37 dB at internal scale 1, which misses dynamic_range by 3.6 dB
 
 The distortion is the third harmonic (1.6%). It falls only to 1.25% and 0.93%
 at 100 and 50 mVpp, so it is no weak cubic term. The lone stage 5 integrator

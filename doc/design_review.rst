@@ -95,3 +95,82 @@ A second reading of the plan against the specification gave two more cases.
      - serious
      - Compare with the running core's expected current and time the last entry into the band.
      - benches/startup.sp takes the expected current from the PTAT law on a replica of the same kit resistors, times the last entry into the band and prints 1000 when the final current is outside it. With the injector removed the figure is 1000 at tt and slow_cold.
+
+Review of the first landed circuit
+----------------------------------
+
+The first landed circuit was taken apart by substitution, noise-breakdown,
+temperature and solver runs, and the revised plan was read once more against
+the specification. Each finding keeps its id. The results name the run that
+made them. "Sign-off run" is ``signoff run signoff/foslogfilter.toml`` at
+commit e27418e on the extracted core (RUN1_PLACEHOLDER).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - A fresh clone's CI lost two met rows to a search bounded in seconds on a loaded machine, and 16 of 48 trimmed runs at fast_hot and the tt and slow_cold sweeps lost their operating point.
+     - serious
+     - Generated nodesets per corner and condition, the transient fallback off, one operating point a deck with its temperature and supply set in the header, no bound in seconds, the ngspice log kept on every failure. The root cause of most lost points was a floating drain in every switched-off trim unit, now steered to vdd.
+     - The nodeset bench and its row nodeset_agreement at every corner (S1_PLACEHOLDER). Every trimmed, trim and stopband run gave a value in the sign-off run.
+   * - S2
+     - The sign-off run took 41 minutes against 30.
+     - moderate
+     - Fail-fast operating points, two-point searches (1 kHz and 4.6 MHz), an 81-point sweep for the -3 dB interpolation of each code.
+     - Wall time of the fresh-clone CI in the README (S2_PLACEHOLDER).
+   * - S3
+     - The trimmed cutoff fell about 4% from -40 to 125 C, because the 1.6% rhigh share made I_A / V_T flat and left the ideality drift.
+     - serious
+     - rhigh share raised, first to 14.5% (I_A / (n V_T) flat within 1.5%), then to 30%, because the whole filter on the extracted core still fell 4% to 5% at slow_cold and 125 C with 14.5%.
+     - benches/bias.sp at every corner and crossing (design notes, bias and trim). cutoff_trimmed at both temperature ends (S3_PLACEHOLDER).
+   * - S4
+     - The 8 fixed seeds spread the untrimmed cutoff with 5.3% sigma, and the trim range sat off centre.
+     - serious
+     - PTAT core enlarged to 8:64 (16:128 lost the operating point), codes printed per seed.
+     - The trimmed bench prints the code of every seed and corner (S4_PLACEHOLDER).
+   * - S5
+     - THD of -35.8 dB at tt, from integrators 4 and 5 and the pickoffs of those stages.
+     - serious
+     - Input copies at 1/2 and 1/4 into integrators 4 and 5, half-width mirrors at those pickoffs.
+     - Substitution runs on the final netlist (design notes, signal levels): the stage 5 mirror is worth 1.9 dB, stage 3 nothing. thd at every corner (S5_PLACEHOLDER).
+   * - S6
+     - Dynamic range of 54.2 dB, with the summing node idling at 64 uA against a 17.6 uA peak.
+     - serious
+     - Internal full scale doubled, standing currents lowered, 2:1 output mirror.
+     - dynamic_range at every corner (S6_PLACEHOLDER).
+   * - S7
+     - The I_A source and sink of integrators 4 and 5 add noise as 1 / a_k cubed.
+     - serious
+     - Every I_A source and sink degenerated from its own degenerated diode.
+     - The noise breakdown of the third attempt: their share fell from 19% to 8.6% of the output noise power.
+   * - S8
+     - A drawn core without its layout key, or listed under a parent, is still simulated as schematic.
+     - moderate
+     - Leaf cells only, the layout key in the models configuration.
+     - The sign-off run's notes name integrator_core as extracted in every whole-filter row. signoff/integrator_core.toml passes DRC, LVS and core_unity_gain (4.10, 3.77 and 4.47 MHz).
+   * - S9
+     - Doubling the pair's swing at 60 uA modulates it by 60%.
+     - serious
+     - Pair unchanged, the factor of 2 in a 1:2 fold whose diode side carries the signal and 24 uA, a separate 36 uA source for the rest of the pair current.
+     - benches/input_stage.sp (S9_PLACEHOLDER).
+   * - S10
+     - With too little standing current at the summing node, a full-scale 18.4 MHz tone or a step cuts integrator 1's input off.
+     - moderate
+     - 47 uA standing per half at the doubled scale.
+     - Rows int1_floor_two_tone and int1_floor_step (at least 10 uA) at every corner (S10_PLACEHOLDER).
+   * - S11
+     - A larger PTAT core with a one-unit sense device leaves the injector on at ff, -40 C and 3.6 V.
+     - serious
+     - Sense device scaled with the core (two units for 8:64), start-up counted only with the injector under 1% of the core current, the nodeset refused in such a state.
+     - startup at every corner and at ff, -40 C and 3.6 V: injector under 1e-20 A, started before the reference time (0 us). The planted start-up fault still gives 1000.
+   * - S13
+     - No real-device change passed -40.4 dB of THD.
+     - serious
+     - The third attempt's table of THD, dynamic range and supply per step and scale (design notes, signal levels).
+     - The sum of dynamic range and THD magnitude rose from 90.0 to 97.0 dB at tt against 106 dB needed. Each step of scale trades about 1 dB of THD for 3 dB of dynamic range, so thd stays pending with its best figure.

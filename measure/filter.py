@@ -53,12 +53,6 @@ def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE, nodeset=None, t
                       ".control", QUICK_FAILURE, "set wr_singlescale", *control, ".endc", ".end", ""])
 
 
-def sample_die():
-    """True for a mismatch sample, whose header takes the kit's mismatch sections."""
-    path = os.environ.get("SIGNOFF_HEADER")
-    return bool(path) and Path(path).is_file() and "_mismatch" in Path(path).read_text()
-
-
 State = collections.namedtuple("State", "temp vdd code nodeset")
 
 
@@ -66,58 +60,71 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     """Runs the caller's lines on one code at the given temperature and supply, both set in the header, and
     returns ngspice's output and the state reached, from which a later run of the same die can start.
 
-    The starts are tried in turn: the generated nodeset of that condition, which holds the nominal die at code 16,
-    and ngspice's own guess; a mismatch sample moves the class-AB splits far enough that its own guess goes first.
-    Where neither converges and a state of the same die is given, the run walks to the new code, temperature and
-    supply from that state in small steps, each starting from the one before, because Newton converges from a
-    near state where gmin and source stepping fail."""
+    The starts are tried in turn: the generated nodeset of that condition, which holds the nominal die at code 16
+    and brings a mismatch sample there too within seconds, and the given state of the same die. Where neither
+    converges, the run walks to the new code, temperature and supply from that state in small steps, each starting
+    from the one before, because Newton converges from a near state where gmin and source stepping fail. ngspice's
+    own guess comes last."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
-    starts = [path, False] if path.is_file() else [False]
-    if sample_die():
-        starts.reverse()
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
+    from .nodeset import converges_alone
+
+    starts = [path] if path.is_file() else []
+    if state is not None:
+        starts.append(state.nodeset)
+    if converges_alone(path):
+        starts.insert(0, False)
     for index, start in enumerate(starts):
-        label = name if index == 0 else f"{name}_retry"
-        found = attempt(title, lines, control, temp, vdd, code, label, fixture_path, sources, start)
+        found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start)
         if found is not None:
             return found
-    if state is None:
-        raise spice.SimulationError(f"{name}: no operating point, see {folder() / name}.log")
-    for step in range(1, STEPS):
-        share = step / STEPS
-        step_temp = state.temp + share * (temp - state.temp)
-        step_vdd = state.vdd + share * (vdd - state.vdd)
-        levels = trim.levels_control(trim.pin_levels(state.code, state.vdd, code, vdd, share))
-        found = attempt(title, levels, [], step_temp, step_vdd, code, f"{name}_step{step}", fixture_path, sources,
-                        state.nodeset)
-        if found is None:
-            raise spice.SimulationError(f"{name}: no operating point on the way from code {state.code}, see {folder()}")
-        state = found[1]
-    found = attempt(title, lines, control, temp, vdd, code, f"{name}_stepped", fixture_path, sources, state.nodeset)
+    if state is not None:
+        guess = state.nodeset
+        for step in range(1, STEPS):
+            share = step / STEPS
+            step_temp = state.temp + share * (temp - state.temp)
+            step_vdd = state.vdd + share * (vdd - state.vdd)
+            levels = trim.levels_control(trim.pin_levels(state.code, state.vdd, code, vdd, share))
+            found = attempt(title, levels, [], step_temp, step_vdd, code, f"{name}_step{step}", fixture_path, sources, guess)
+            if found is None:
+                break
+            guess = found[1].nodeset
+        else:
+            found = attempt(title, lines, control, temp, vdd, code, f"{name}_stepped", fixture_path, sources, guess)
+            if found is not None:
+                return found
+    found = attempt(title, lines, control, temp, vdd, code, f"{name}_own_guess", fixture_path, sources, False)
     if found is None:
-        raise spice.SimulationError(f"{name}: no operating point after the steps, see {folder()}")
+        raise spice.SimulationError(f"{name}: no operating point from any start, see {folder()}")
     return found
 
 
 def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start):
-    """One run from one start: ngspice's output and the state reached, or None where the operating point is lost."""
+    """One start: ngspice's output and the state reached, or None where the operating point is lost. The operating
+    point is found in a run of its own, so that a lost one costs one round of stepping, and the caller's lines then
+    run from that state, which Newton converges from at once."""
     from .nodeset import read_raw, write_nodeset
 
-    lines = [*levels, "op", "set filetype=ascii", f"write {label}_op.raw", *control]
+    found_lines = [*levels, "op", "set filetype=ascii", f"write {label}_op.raw"]
     try:
-        text = spice.run(deck(title, lines, sources, fixture_path, start, temp, vdd), folder(), label)
+        spice.run(deck(title, found_lines, sources, fixture_path, start, temp, vdd), folder(), f"{label}_op")
     except spice.SimulationError as error:
-        log = folder() / f"{label}.log"
+        log = folder() / f"{label}_op.log"
         if log.is_file() and "could not be simulated successfully" in log.read_text():
             return None
         raise error
     point = read_raw(folder() / f"{label}_op.raw")
-    reached = folder() / f"{label}.nodeset"
-    if any(key.startswith("v(xdut.") for key in point):
+    if not control:
+        reached = folder() / f"{label}.nodeset"
         write_nodeset(point, reached)
-        return text, State(temp, vdd, code, reached)
-    return text, None
+        return "", State(temp, vdd, code, reached)
+    if not any(key.startswith("v(xdut.") for key in point):
+        return spice.run(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(), label), None
+    reached = folder() / f"{label}.nodeset"
+    write_nodeset(point, reached)
+    text = spice.run(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
+    return text, State(temp, vdd, code, reached)
 
 
 def corner():

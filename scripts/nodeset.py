@@ -62,8 +62,11 @@ def main():
     lines = [GENERATED]
     for index, corner in enumerate(ordered):
         own = filter.nodeset_file(corner["name"], corner["temp"], corner["vdd"])
-        lines += [f"{'.if' if index == 0 else '.elseif'} ({condition(index, ordered)})",
-                  f".include {own.relative_to(ROOT)}"]
+        lines.append(f"{'.if' if index == 0 else '.elseif'} ({condition(index, ordered)})")
+        if nodeset.converges_alone(own):
+            lines.append(f"* {corner['name']} starts from ngspice's own guess, which converged without a nodeset")
+        else:
+            lines.append(f".include {own.relative_to(ROOT)}")
     lines.append(".endif")
     WRAPPER.write_text("\n".join(lines) + "\n")
     print(f"wrote {WRAPPER.relative_to(ROOT)}")
