@@ -601,7 +601,7 @@ out of reach.
      - slow_cold at 125 C: codes 19 to 31, 4.01 to 4.50 MHz, four of eight seeds under 4.37 MHz (trimmed bench at slow_cold, commit a7493ce)
    * - 3
      - rhigh share 30%, so that the whole filter's fall at 125 C is taken up
-     - RESULT_CUTOFF_ATTEMPT3
+     - tt met for all 8 seeds at both ends (4.43 to 4.62 MHz); slow_cold met but for seed 3 at the top code (4.03 and 4.06 MHz); fast_hot seed 2 at code 0 gives 5.08 MHz at -40 C and seed 3 4.36 MHz at 125 C, and five runs at 125 C lost the operating point in the response run (fresh-clone CI run at commit df89218, incomplete when recorded)
 
 
 **dynamic_range** (at least 60 dB)
@@ -721,9 +721,13 @@ Dummies and substrate
 ~~~~~~~~~~~~~~~~~~~~~
 
 A ring of 52 dummy units (rows 0 and 9, columns 0 and 17) surrounds the array,
-so that every loop unit has the same neighbours. Their collector, base and
-emitter are all on vss, so LVS drops them and matches 136 devices (128 npn13G2
-and 8 cap_cmim). The kit cell's own p+ ring has no contacts, so a ptap guard
+so that every loop unit has the same neighbours. They are the kit's cell
+without its emitter window, heat marker and contacts, with their metal on vss,
+so neither LVS nor the extraction sees a device, and LVS matches 136 devices
+(128 npn13G2 and 8 cap_cmim). Dummies drawn as whole npn13G2 with every
+terminal on vss were extracted as 52 devices at zero current with the kit's
+default self-heating, which stalled ngspice's operating point of the whole
+filter (design failures). The kit cell's own p+ ring has no contacts, so a ptap guard
 ring (Activ, pSD, contacts at 0.5 um pitch, Metal1) around the array ties the
 substrate terminals to the vss track of every row at both ends.
 

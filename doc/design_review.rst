@@ -102,8 +102,9 @@ Review of the first landed circuit
 The first landed circuit was taken apart by substitution, noise-breakdown,
 temperature and solver runs, and the revised plan was read once more against
 the specification. Each finding keeps its id. The results name the run that
-made them. "Sign-off run" is ``signoff run signoff/foslogfilter.toml`` at
-commit e27418e on the extracted core (RUN1_PLACEHOLDER).
+made them. The full sign-off run of this revision is the one CI makes on
+every landing. Its figures were not in when this table was written, so each
+row names the trial run that gave its result.
 
 .. list-table::
    :header-rows: 1
@@ -118,32 +119,32 @@ commit e27418e on the extracted core (RUN1_PLACEHOLDER).
      - A fresh clone's CI lost two met rows to a search bounded in seconds on a loaded machine, and 16 of 48 trimmed runs at fast_hot and the tt and slow_cold sweeps lost their operating point.
      - serious
      - Generated nodesets per corner and condition, the transient fallback off, one operating point a deck with its temperature and supply set in the header, no bound in seconds, the ngspice log kept on every failure. The root cause of most lost points was a floating drain in every switched-off trim unit, now steered to vdd.
-     - The nodeset bench and its row nodeset_agreement at every corner (S1_PLACEHOLDER). Every trimmed, trim and stopband run gave a value in the sign-off run.
+     - The nodeset bench and its row nodeset_agreement at every corner (trial runs at commit 575ba7c: largest shift 46, 53 and 0.002 uV at tt, fast_hot and slow_cold). After the trim units were steered, the trimmed bench gave a value for all 8 seeds at tt and -40 C.
    * - S2
      - The sign-off run took 41 minutes against 30.
      - moderate
      - Fail-fast operating points, two-point searches (1 kHz and 4.6 MHz), an 81-point sweep for the -3 dB interpolation of each code.
-     - Wall time of the fresh-clone CI in the README (S2_PLACEHOLDER).
+     - Wall time of the fresh-clone CI in the README (not yet measured for this revision).
    * - S3
      - The trimmed cutoff fell about 4% from -40 to 125 C, because the 1.6% rhigh share made I_A / V_T flat and left the ideality drift.
      - serious
      - rhigh share raised, first to 14.5% (I_A / (n V_T) flat within 1.5%), then to 30%, because the whole filter on the extracted core still fell 4% to 5% at slow_cold and 125 C with 14.5%.
-     - benches/bias.sp at every corner and crossing (design notes, bias and trim). cutoff_trimmed at both temperature ends (S3_PLACEHOLDER).
+     - benches/bias.sp at every corner and crossing (design notes, bias and trim). cutoff_trimmed at both temperature ends (trimmed bench with the 14.5% share: 4.43 to 4.56 MHz over the 8 seeds at tt and -40 C, 4.01 to 4.50 MHz at slow_cold and 125 C; the 30% share is judged by the sign-off run).
    * - S4
      - The 8 fixed seeds spread the untrimmed cutoff with 5.3% sigma, and the trim range sat off centre.
      - serious
      - PTAT core enlarged to 8:64 (16:128 lost the operating point), codes printed per seed.
-     - The trimmed bench prints the code of every seed and corner (S4_PLACEHOLDER).
+     - The trimmed bench prints the code of every seed and corner (trial runs: codes 7 to 21 at tt, 19 to 31 at slow_cold, where two seeds sit at the top code and stay short, so cutoff_trimmed stays pending).
    * - S5
      - THD of -35.8 dB at tt, from integrators 4 and 5 and the pickoffs of those stages.
      - serious
      - Input copies at 1/2 and 1/4 into integrators 4 and 5, half-width mirrors at those pickoffs.
-     - Substitution runs on the final netlist (design notes, signal levels): the stage 5 mirror is worth 1.9 dB, stage 3 nothing. thd at every corner (S5_PLACEHOLDER).
+     - Substitution runs on the final netlist (design notes, signal levels): the stage 5 mirror is worth 1.9 dB, stage 3 nothing. thd at every corner (-36.2, -37.0 and -33.4 dB at tt, slow_cold and fast_hot, schematic copies of the third attempt).
    * - S6
      - Dynamic range of 54.2 dB, with the summing node idling at 64 uA against a 17.6 uA peak.
      - serious
      - Internal full scale doubled, standing currents lowered, 2:1 output mirror.
-     - dynamic_range at every corner (S6_PLACEHOLDER).
+     - dynamic_range at every corner (60.9, 62.2 and 58.9 dB, the same runs; fast_hot stays pending).
    * - S7
      - The I_A source and sink of integrators 4 and 5 add noise as 1 / a_k cubed.
      - serious
@@ -158,12 +159,12 @@ commit e27418e on the extracted core (RUN1_PLACEHOLDER).
      - Doubling the pair's swing at 60 uA modulates it by 60%.
      - serious
      - Pair unchanged, the factor of 2 in a 1:2 fold whose diode side carries the signal and 24 uA, a separate 36 uA source for the rest of the pair current.
-     - benches/input_stage.sp (S9_PLACEHOLDER).
+     - benches/input_stage.sp loaded as in the filter: HD3 -47.7 dB at tt, -35.6 dB at slow_cold and -37.0 dB at fast_hot. The pair alone gives -57.7 dB at tt. The fold diode node distorts, and at slow_cold the fold diode cuts off at the signal peak (block testbenches), so the fix is not complete.
    * - S10
      - With too little standing current at the summing node, a full-scale 18.4 MHz tone or a step cuts integrator 1's input off.
      - moderate
      - 47 uA standing per half at the doubled scale.
-     - Rows int1_floor_two_tone and int1_floor_step (at least 10 uA) at every corner (S10_PLACEHOLDER).
+     - Rows int1_floor_two_tone and int1_floor_step (at least 10 uA) at every corner (56.2, 36.9 and 89.4 uA in the two-tone run and 57.4, 38.4 and 90.1 uA in the step run, on the netlist before the signal levels were redesigned; the present netlist is judged by the sign-off run).
    * - S11
      - A larger PTAT core with a one-unit sense device leaves the injector on at ff, -40 C and 3.6 V.
      - serious

@@ -123,7 +123,13 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
         return spice.run(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(), label), None
     reached = folder() / f"{label}.nodeset"
     write_nodeset(point, reached)
-    text = spice.run(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
+    try:
+        text = spice.run(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
+    except spice.SimulationError as error:
+        log = folder() / f"{label}.log"
+        if log.is_file() and "could not be simulated successfully" in log.read_text():
+            return None
+        raise error
     return text, State(temp, vdd, code, reached)
 
 

@@ -15,22 +15,22 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | RESULT_CUTOFF_TT | RESULT_CUTOFF_SC | RESULT_CUTOFF_FH | pending |
-| trim_monotonic, trim_step | 1, at most 3% | RESULT_TRIM_TT | RESULT_TRIM_SC | RESULT_TRIM_FH | RESULT_TRIM_STATUS |
-| trim_span_down, trim_span_up | at least 25% each | RESULT_SPAN_TT | RESULT_SPAN_SC | RESULT_SPAN_FH | RESULT_SPAN_STATUS |
-| lpf_stopband at 18.4 MHz | at least 45 dB | RESULT_LSB_TT | RESULT_LSB_SC | RESULT_LSB_FH | RESULT_LSB_STATUS |
-| hpf_stopband at 1.15 MHz | at least 45 dB | RESULT_HSB_TT | RESULT_HSB_SC | RESULT_HSB_FH | RESULT_HSB_STATUS |
-| thd at 1 MHz, 200 mVpp | at most -46 dB | RESULT_THD_TT | RESULT_THD_SC | RESULT_THD_FH | pending |
-| dynamic_range, an estimate from .noise | at least 60 dB | RESULT_DR_TT | RESULT_DR_SC | RESULT_DR_FH | pending |
-| supply_current, at the code the tester's procedure finds | at most 1 mA | RESULT_SUP | | | RESULT_SUP_STATUS |
-| startup | at most 5 us | RESULT_SU_TT | RESULT_SU_SC | RESULT_SU_FH | RESULT_SU_STATUS |
-| npn_vce | at most 1.5 V | RESULT_VCE_TT | RESULT_VCE_SC | RESULT_VCE_FH | RESULT_VCE_STATUS |
-| filter_typical, filter_corners | at least 40 dB | RESULT_FN_TT | RESULT_FN_SC | RESULT_FN_FH | RESULT_FN_STATUS |
-| step_overshoot | at most 20% | RESULT_ST_TT | RESULT_ST_SC | RESULT_ST_FH | RESULT_ST_STATUS |
+| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.56 at -40 C (c) | 4.01 to 4.50 at 125 C (d) | see CI | pending |
+| trim_monotonic, trim_step | 1, at most 3% | see CI | see CI | see CI | expected met |
+| trim_span_down, trim_span_up | at least 25% each | see CI | see CI | see CI | expected met |
+| lpf_stopband at 18.4 MHz | at least 45 dB | 59.9 (a) | 68.2 (a) | 53.5 (a) | met |
+| hpf_stopband at 1.15 MHz | at least 45 dB | 60.0 (a) | 51.7 (a) | 68.1 (a) | met |
+| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.2 (a) | -37.0 (a) | -33.4 (a) | pending |
+| dynamic_range, an estimate from .noise | at least 60 dB | 60.9 (a) | 62.2 (a) | 58.9 (a) | pending |
+| supply_current, at the code the tester's procedure finds | at most 1 mA | 0.887 at code 15 (b) | | | met |
+| startup | at most 5 us | 0 (b) | 0 (b) | 0 (b) | met |
+| npn_vce | at most 1.5 V | 1.15 (a) | 1.20 (a) | 1.12 (a) | met |
+| filter_typical, filter_corners | at least 40 dB | 62.1 (a) | 70.0 (a) | 52.8 (a) | met |
+| step_overshoot | at most 20% | 6.1 (a) | 4.2 (a) | 7.3 (a) | met |
 | model_cutoff, trim_by_model | 2%, 4.37 to 4.83 MHz | | | | not built |
 | core_unity_gain (integrator_core configuration) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-RESULT_SOURCE
+The figures come from four kinds of run, and none is from the full sign-off run of the present commit, which was still running when this table was written. That is the run that CI makes on every landing (`make test`), and it leaves its table in spec/table.md. (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. "see CI" marks a figure that only the full sign-off run gives. Every open row stands in `signoff/pending`.
 
 ## Commands
 
@@ -62,7 +62,7 @@ The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone of 5 mVpp
 
 ## Layout
 
-`integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummies, with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, and `signoff/integrator_core.toml` signs the block off on its own.
+`integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummy cells (the kit cell without emitter window, heat marker and contacts), with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, and `signoff/integrator_core.toml` signs the block off on its own.
 
 | Figure | Value |
 |---|---|
