@@ -107,13 +107,8 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
     from .nodeset import read_raw, write_nodeset
 
     found_lines = [*levels, "op", "set filetype=ascii", f"write {label}_op.raw"]
-    try:
-        spice.run(deck(title, found_lines, sources, fixture_path, start, temp, vdd), folder(), f"{label}_op")
-    except spice.SimulationError as error:
-        log = folder() / f"{label}_op.log"
-        if log.is_file() and "could not be simulated successfully" in log.read_text():
-            return None
-        raise error
+    if spice.run_or_lost(deck(title, found_lines, sources, fixture_path, start, temp, vdd), folder(), f"{label}_op") is None:
+        return None
     point = read_raw(folder() / f"{label}_op.raw")
     if not control:
         reached = folder() / f"{label}.nodeset"
@@ -123,14 +118,8 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
         return spice.run(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(), label), None
     reached = folder() / f"{label}.nodeset"
     write_nodeset(point, reached)
-    try:
-        text = spice.run(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
-    except spice.SimulationError as error:
-        log = folder() / f"{label}.log"
-        if log.is_file() and "could not be simulated successfully" in log.read_text():
-            return None
-        raise error
-    return text, State(temp, vdd, code, reached)
+    text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
+    return None if text is None else (text, State(temp, vdd, code, reached))
 
 
 def corner():

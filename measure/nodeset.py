@@ -1,6 +1,5 @@
 import os
 import re
-import sys
 
 from . import filter, spice, trim
 
@@ -113,13 +112,9 @@ def operating_point(name, temp, vdd, nodeset):
     """One operating point at one temperature and supply, or None where ngspice finds none."""
     probes = " ".join([INJECTOR, CORE, *loop_units()])
     control = [f"save all {probes}", "op", "set filetype=ascii", f"write {name}.raw"]
-    try:
-        spice.run(filter.deck(f"operating point, {name}", control, nodeset=nodeset, temp=temp, vdd=vdd), filter.folder(), name)
-    except spice.SimulationError:
-        log = filter.folder() / f"{name}.log"
-        if log.is_file() and "could not be simulated successfully" in log.read_text():
-            return None
-        raise
+    deck = filter.deck(f"operating point, {name}", control, nodeset=nodeset, temp=temp, vdd=vdd)
+    if spice.run_or_lost(deck, filter.folder(), name) is None:
+        return None
     return read_raw(filter.folder() / f"{name}.raw")
 
 
@@ -246,7 +241,4 @@ def main(mode="check"):
 
 
 if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except spice.SimulationError as error:
-        sys.exit(f"nodeset: {error}")
+    spice.command("nodeset", main)

@@ -58,6 +58,26 @@ def run(deck, folder, name):
     return text
 
 
+def run_or_lost(deck, folder, name):
+    """run(), except that a lost operating point gives None; any other failure still raises."""
+    try:
+        return run(deck, folder, name)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if log.is_file() and "could not be simulated successfully" in log.read_text():
+            return None
+        raise
+
+
+def command(name, main):
+    """Runs a bench command's main with its arguments; a failed simulation ends it non-zero with its reason."""
+    import sys
+    try:
+        main(*sys.argv[1:])
+    except SimulationError as error:
+        sys.exit(f"{name}: {error}")
+
+
 def values(text, names):
     """The printed figures 'name = number' for each name asked for; a missing one fails."""
     found = {}

@@ -1,5 +1,3 @@
-import sys
-
 from . import filter, spice, trim
 from .trimmed import response, tester_search
 
@@ -30,7 +28,4 @@ def main(fixture_path=filter.FIXTURE):
 
 
 if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except spice.SimulationError as error:
-        sys.exit(f"stopband: {error}")
+    spice.command("stopband", main)

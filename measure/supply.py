@@ -1,5 +1,3 @@
-import sys
-
 from . import filter, spice
 from .trimmed import tester_search
 
@@ -20,7 +18,4 @@ def main(fixture_path=filter.FIXTURE):
 
 
 if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except spice.SimulationError as error:
-        sys.exit(f"supply: {error}")
+    spice.command("supply", main)

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 from . import filter, netlist, spice
@@ -75,7 +74,4 @@ def main(fixture_path=filter.FIXTURE):
 
 
 if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except spice.SimulationError as error:
-        sys.exit(f"thd: {error}")
+    spice.command("thd", main)

@@ -1,5 +1,3 @@
-import sys
-
 from . import filter, spice, trim
 
 
@@ -36,7 +34,4 @@ def main(fixture_path=filter.FIXTURE):
 
 
 if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except spice.SimulationError as error:
-        sys.exit(f"trimmed: {error}")
+    spice.command("trimmed", main)
