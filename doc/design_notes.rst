@@ -452,8 +452,20 @@ condition), at the corner's own temperature and supply, and at the other end
 of the temperature range at the corner's supply. They hold the 217 to 249
 nodes of the blocks and of the integrator level, not the inner nodes of the
 kit devices or of the drawn core. benches/nodeset.sp picks the corner's own
-file for the plain decks by the supply, the one corner figure that a deck can
-read when it is read. The nodeset bench finds every state without a nodeset
+file for a deck run on its own by the supply, the one corner figure that a
+deck can read when it is read.
+
+In the fresh-clone CI run of commit df89218 the whole-filter benches that were
+still plain decks (function, and three of the 24 taps samples) lost their
+operating point at tt from that single start, and two command runs lost it in
+the analysis that followed a converged ``op``: ngspice prints "Too many
+iterations without convergence" there, which the runs did not yet read as a
+lost point. Every whole-filter bench is now a command: the plain decks
+(function, step, taps, mismatch, trim_tone, full_scale, noise) run through
+``python3 -m measure.deck``, which takes the deck's sources and control lines
+and runs them at code 16 through the same starts as the searches, and the thd
+bench does the same. Where the caller's lines do not converge from the nodeset
+of the reached state, they run once more from the start that found it. The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
 corner, then by four steps of temperature and supply from a condition already
 reached (each step converges by Newton in 3 to 4 s), and last from a power-up

@@ -118,8 +118,13 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
         return spice.run(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(), label), None
     reached = folder() / f"{label}.nodeset"
     write_nodeset(point, reached)
-    text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(), label)
-    return None if text is None else (text, State(temp, vdd, code, reached))
+    # a nodeset of 249 of some 3,900 nodes does not always bring Newton back to the state it holds; the start that
+    # found the state then runs the caller's lines, and takes the same path to it
+    for begin, name in ((reached, label), (start, f"{label}_again")):
+        text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, begin, temp, vdd), folder(), name)
+        if text is not None:
+            return text, State(temp, vdd, code, reached)
+    return None
 
 
 def corner():

@@ -8,6 +8,9 @@ ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|si
                    r"could not be simulated successfully|iteration limit reached|"
                    r"no such vector|is not available or has zero length|Can't evaluate|Unable to open input file|^Too (?:few|many) parameters for subcircuit")
 
+# ngspice's words for an operating point not found: by op itself, or by the one that an analysis starts with
+LOST = re.compile(r"could not be simulated successfully|doAnalyses: Too many iterations without convergence")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -64,7 +67,7 @@ def run_or_lost(deck, folder, name):
         return run(deck, folder, name)
     except SimulationError:
         log = Path(folder) / f"{name}.log"
-        if log.is_file() and "could not be simulated successfully" in log.read_text():
+        if log.is_file() and LOST.search(log.read_text()):
             return None
         raise
 

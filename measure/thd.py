@@ -3,7 +3,7 @@ import os
 import re
 from pathlib import Path
 
-from . import filter, netlist, spice
+from . import filter, netlist, spice, trim
 
 TONE = 1e6
 AMPLITUDE = 0.05
@@ -63,7 +63,8 @@ def main(fixture_path=filter.FIXTURE):
                "wrdata collectors.txt " + " ".join(f"v({node})" for node in nodes),
                "let lpfdiff = v(lpp) - v(lpn)", "linearize lpfdiff", "set fourgridsize = 1024",
                f"fourier {TONE:g} lpfdiff"]
-    text = spice.run("\n".join([filter.deck("full-scale tone", control, sources, fixture_path)]), filter.folder(), "thd")
+    vdd, temp = filter.corner()
+    text, _ = filter.run_at("full-scale tone", control, temp, vdd, trim.MIDSCALE, "thd", fixture_path, sources)
     rows = spice.table(filter.folder() / "collectors.txt", columns=len(nodes) + 1)
     waves = {node: [row[index + 1] for row in rows] for index, node in enumerate(nodes)}
     highest, lowest = netlist.worst(waves, pairs)

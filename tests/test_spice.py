@@ -49,3 +49,20 @@ def test_header_without_a_temperature_line_fails(corner, tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.header_text(125, 3.6)
     assert spice.header_text().startswith(f'.include "{header}"')
+
+
+def test_run_or_lost_gives_none_only_for_a_lost_operating_point(tmp_path):
+    from conftest import CASES
+    lost = (CASES / "lost_operating_point.sp").read_text()
+    assert spice.run_or_lost(lost, tmp_path, "lost") is None
+    found = lost.replace(".option itl1=2 gminsteps=0 srcsteps=0\n", "").replace("optran 0 0 0 0 0 0", "optran 1 1 1 0 0 0")
+    assert spice.values(spice.run_or_lost(found, tmp_path, "found"), ["v(b)"])["v(b)"] > 1
+    broken = "broken\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run_or_lost(broken, tmp_path, "broken")
+
+
+def test_lost_names_both_of_ngspice_s_messages():
+    assert spice.LOST.search("Error: The operating point could not be simulated successfully.")
+    assert spice.LOST.search("doAnalyses: Too many iterations without convergence")
+    assert not spice.LOST.search("Error: no such vector lpfdiff")
