@@ -1,10 +1,10 @@
 trim tone at the tester's amplitude
 .include filter_fixture.sp
 
-* the tester applies its 4.6 mhz trim tone at 5 mvpp differential about vicm, 32 db under full scale,
+* the tester applies its 4.6 mhz trim tone at 2 mvpp differential about vicm, 40 db under full scale,
 * because a full-scale tone at the cutoff compresses the class-AB chain
-vinp sp 0 dc {vicm} ac 0.5 sin({vicm} 1.25m 4.6meg)
-vinn sn 0 dc {vicm} ac 0.5 180 sin({vicm} -1.25m 4.6meg)
+vinp sp 0 dc {vicm} ac 0.5 sin({vicm} 0.5m 4.6meg)
+vinn sn 0 dc {vicm} ac 0.5 180 sin({vicm} -0.5m 4.6meg)
 
 .control
 optran 1 1 1 0 0 0

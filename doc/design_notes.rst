@@ -948,7 +948,19 @@ the tone the HPF pins rise in common mode from 16 to about 42 uA at tt, so the
 summing node's standing current follows the signal. Because the response falls
 0.217 dB per 1% of frequency at its -3 dB point, a trim with this tone would put
 the cutoff roughly 10% high. The project's row trim_tone_gain holds the largest
-tap error to 0.1 dB (0.46% of cutoff) and stands in the pending list.
+tap error to 0.1 dB (0.46% of cutoff).
+
+The tester's tone was therefore lowered. At 5 mVpp differential the worst tap
+was still 0.19 dB under .ac at tt and 0.10 dB at slow_cold (fresh-clone CI run
+of commit df89218), with the band-pass diodes swinging to 1.5 and 0.65 of
+their quiescent currents, because the class-AB chain idles low. The error
+falls with the square of the amplitude, and at 2 mVpp the worst tap is
+0.027 dB at tt and the LPF 0.014 dB (``signoff sim signoff/foslogfilter.toml
+trim_tone --corner tt`` with the 2 mVpp deck, schematic). At 2 mVpp the LPF
+pins carry about 0.36 uA peak differential, 1.4 mV peak across the converter
+load, which a narrow-band tester measurement resolves. The simulator's
+accuracy is not the cause, because a tighter reltol (1e-5) left every figure of
+the 5 mVpp run unchanged to five digits.
 
 Other checks
 ~~~~~~~~~~~~
@@ -1279,7 +1291,7 @@ signal, which the hv PMOS stack does not leave room for at 3.0 V.
 
    * - every tap 2 to 4 dB under .ac with the 200 mVpp trim tone at 4.6 MHz
      - large-signal compression along the class-AB chain, with the summing node's common mode rising under the tone; not located yet
-     - none yet; trim_tone_gain is pending
+     - the tester's tone lowered to 2 mVpp, where the worst tap is 0.027 dB from .ac at tt
 
    * - an odd phase lead (9 at stage 4) could not be drawn as two equal replicas
      - lead / 2 is not a whole number of emitters

@@ -58,7 +58,7 @@ Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1
 
 ## Trim
 
-The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone of 5 mVpp differential and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`), one operating point a run. The tone is kept 32 dB under full scale because a full-scale tone at the cutoff compresses the class-AB chain by 2 to 4 dB (`benches/full_scale.sp`), which would set the cutoff about 10% high.
+The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone of 2 mVpp differential and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`), one operating point a run. The tone is kept 32 dB under full scale because a full-scale tone at the cutoff compresses the class-AB chain by 2 to 4 dB (`benches/full_scale.sp`), which would set the cutoff about 10% high.
 
 ## Layout
 
