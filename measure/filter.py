@@ -53,7 +53,9 @@ def deck(title, control, sources=AC_INPUT, fixture_path=FIXTURE, nodeset=None, t
                       ".control", QUICK_FAILURE, "set wr_singlescale", *control, ".endc", ".end", ""])
 
 
-State = collections.namedtuple("State", "temp vdd code nodeset")
+# start is the one that found the state, which goes first for the next run of the same die: which start
+# converges holds from code to code far more often than not
+State = collections.namedtuple("State", "temp vdd code nodeset start", defaults=(None,))
 
 
 def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=AC_INPUT, state=None):
@@ -64,7 +66,7 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     and brings a mismatch sample there too within seconds, and the given state of the same die. Where neither
     converges, the run walks to the new code, temperature and supply from that state in small steps, each starting
     from the one before, because Newton converges from a near state where gmin and source stepping fail. ngspice's
-    own guess comes last."""
+    own guess comes last. The start that found the given state, where it is one of these, goes first."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
@@ -75,6 +77,9 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
         starts.append(state.nodeset)
     if converges_alone(path):
         starts.insert(0, False)
+    if state is not None and state.start is not None and state.start in starts:
+        starts.remove(state.start)
+        starts.insert(0, state.start)
     for index, start in enumerate(starts):
         found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start)
         if found is not None:
@@ -113,17 +118,17 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
     if not control:
         reached = folder() / f"{label}.nodeset"
         write_nodeset(point, reached)
-        return "", State(temp, vdd, code, reached)
+        return "", State(temp, vdd, code, reached, start)
     if not any(key.startswith("v(xdut.") for key in point):
         return spice.run(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(), label), None
     reached = folder() / f"{label}.nodeset"
     write_nodeset(point, reached)
-    # a nodeset of 249 of some 3,900 nodes does not always bring Newton back to the state it holds; the start that
-    # found the state then runs the caller's lines, and takes the same path to it
-    for begin, name in ((reached, label), (start, f"{label}_again")):
+    # the start that found the state runs the caller's lines first, because each analysis takes the same path
+    # from it, where the nodeset of the reached state (249 of some 3,900 nodes) lost it in the noise run at fast_hot
+    for begin, name in ((start, label), (reached, f"{label}_again")):
         text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, begin, temp, vdd), folder(), name)
         if text is not None:
-            return text, State(temp, vdd, code, reached)
+            return text, State(temp, vdd, code, reached, start)
     return None
 
 
