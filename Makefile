@@ -41,3 +41,12 @@ BLOCK_BENCHES := integrator int1_noise int5_thd input_stage pickoff output_mirro
 .PHONY: blocks
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+MODEL_TESTBENCHES := response f3db trim
+
+.PHONY: model
+model: $(MODEL_TESTBENCHES:%=build/model/%.vvp)
+
+build/model/%.vvp: model/foslogfilter.sv model/tb_%.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ model/foslogfilter.sv model/tb_$*.sv
