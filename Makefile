@@ -50,3 +50,9 @@ model: $(MODEL_TESTBENCHES:%=build/model/%.vvp)
 build/model/%.vvp: model/foslogfilter.sv model/tb_%.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ model/foslogfilter.sv model/tb_$*.sv
+
+# PARAMS names a parameter file written by the model bench
+.PHONY: model-fit
+model-fit: model
+	@test -n "$(PARAMS)" || { echo "model-fit: give PARAMS=path, a parameter file written by the model bench"; exit 1; }
+	$(PYTHON) scripts/model_fit.py $(PARAMS) --record build/model/fit.txt
