@@ -1583,3 +1583,155 @@ off and 63.7 nA in the smallest loop unit.
    * - trim_dac steps of exactly 0% to 3% for the lowest codes
      - a loop index in the code 16 branch overwrote the index of the step loop, a vector of the constants plot
      - separate names
+
+Real-number model
+-----------------
+
+``foslogfilter_model`` (``model/foslogfilter.sv``) is a real-number model of
+the five states of the filter for Icarus (``iverilog -g2012``). Its inputs are
+the differential input voltage ``vin``, the trim code ``trim`` and the
+temperature ``temp_c``, and its outputs are the differential currents ``lpf``,
+``hpf`` and ``bpf1`` to ``bpf4`` in amperes. The state x_k is the output
+current of integrator k, which obeys
+
+   dx_k/dt = w_k (i_k - loss_k x_k),   w_k = I_A,k(code, T) unity_per_amp_k
+
+where I_A,k is the base current plus the current of every set trim bit. Each
+pickoff copies c_k = x_k - (lead_int,k + lead_pick,k) dx_k/dt, with dx_k/dt
+taken from the state equation. The copy that feeds the next integrator is
+i_(k+1) = next_k c_k, and the crossed feedback copies give the summing-node
+current i_1 = input_gm vin - sum of feedback_k c_k. Here feedback_k is the
+measured feedback copy over 1 / ratio_k, and next_k the measured next copy
+times next_k / ratio_k of the pickoff, with the designed ratio (3, 2, 1, 1, 1)
+and next (1, 1, 1/2, 1/4, 1) of the top level held as constants of the model.
+The outputs are
+
+   lpf = mirror_ratio next_5 c_5,   hpf = hpf_ratio i_1,   bpf_k = x_k - lead_int,k dx_k/dt
+
+The lead terms put dx_1/dt into the summing node through every copy. Every
+quantity along the chain is affine in dx_1/dt, so two trial passes of the graph
+solve that loop exactly. The model forms the linear state equations from the
+solved graph whenever the code or the temperature changes, and steps them by
+classical RK4 at 200 ps with ``vin`` taken as a straight line between samples.
+
+.. list-table:: Error of the time step
+   :header-rows: 1
+
+   * - Source
+     - At 4.6 MHz
+     - At 100 MHz
+   * - RK4 truncation, (w h)^5 / 120 a step
+     - 5e-14
+     - 3e-7
+   * - straight-line input, (w h)^2 / 12 in magnitude
+     - 2.8e-6 (2.4e-5 dB)
+     - 1.3e-3 (0.011 dB)
+   * - half a step of input delay from the testbench
+     - 0.17 degrees, no magnitude error
+     - 3.6 degrees, no magnitude error
+
+Deep in the HPF's stopband the difference at the summing node magnifies the
+input term, to 2e-4 of the HPF at 1 MHz, 66 dB down.
+
+The parameter file is read once at time 0. Every line is a comment starting
+with ``#`` or ``name value`` in SI units, for three temperature sets i = 0 to
+2 and stages k = 1 to 5. Each parameter is interpolated linearly in
+temperature between the sets and held at the end values outside them. A
+missing, repeated or unknown name, a line of other form, a value that is not a
+number or not finite, and temperatures that do not rise each end the run with
+``$fatal``.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - temp_t{i}
+     - temperature of set i (C)
+   * - ia{k}_base_t{i}, ia{k}_bit{b}_t{i}
+     - I_A at code 0, and the current that trim bit b adds (A)
+   * - int{k}_unity_per_amp_t{i}
+     - unity-gain angular frequency per ampere of I_A (rad/s/A)
+   * - int{k}_loss_ratio_t{i}
+     - loss pole over the unity-gain frequency
+   * - int{k}_lead_s_t{i}, pick{k}_lead_s_t{i}
+     - excess phase at 4.6 MHz as a time, positive for a lag (s)
+   * - pick{k}_feedback_t{i}, pick{k}_next_t{i}
+     - feedback and next-stage copy over their designed ratios
+   * - input_gm_t{i}
+     - input transconductance into the summing node (A/V)
+   * - mirror_ratio_t{i}
+     - LPF pin current over the stage 5 pickoff output
+   * - hpf_ratio_t{i}
+     - HPF pin current over the summing-node current
+
+The testbenches are built by ``make model`` into ``build/model`` and run as
+``vvp -n build/model/NAME.vvp +params=PATH``. A harness beside the model
+drives ``vin`` half a step after each model step and checks every output at
+every step, so a NaN or an infinity ends the run. A tone's amplitude is a least
+squares fit of the sine and cosine of the drive over a whole number of periods
+(at least 0.5 us), taken after 3 us of settling. Two windows in a row must
+agree within 1e-6 of the largest output, for up to 40 windows, or the run
+fails. The DC gain is taken the same way with a 0.1 V input.
+
+.. list-table:: Model testbenches
+   :header-rows: 1
+
+   * - Testbench
+     - Plusargs
+     - Prints
+   * - tb_response
+     - code, temp, freq
+     - lpf_gain, hpf_gain, bpf1_gain to bpf4_gain, lpf_dc_gain (A/V)
+   * - tb_f3db
+     - code, temp
+     - lpf_f3db_hz, by 12 halvings of a 1 to 20 MHz bracket in log frequency (0.073%) and interpolation inside it
+   * - tb_trim
+     - temp (27 only)
+     - code and lpf_drop_db of the tester's search
+
+tb_trim takes the DC gain and the 4.6 MHz gain at each code it tries. It
+keeps each bit, MSB first, whose code still lies more than 3 dB down, and then
+takes the nearer of that code and the next one to -3.0103 dB, the lower on a
+tie.
+
+``make model-fit PARAMS=path`` sweeps the LPF and HPF from 100 kHz to 100 MHz
+at 10 points a decade at codes 0, 16 and 31 and at -40, 27 and 125 C, fits
+the fifth-order Butterworth in dB to the points within 40 dB of each output's
+largest gain, and prints the fitted cutoff, the gain and the largest deviation
+(``build/model/fit.txt``). On the ideal parameter set of the tests below it
+gave 3.18461, 4.59999 and 5.92691 MHz for the LPF at codes 0, 16 and 31 (36,
+52 and 67 units of 52 at 4.6 MHz), at most 0.0003 dB from the fit. On the set
+with loss, leads and copy errors of the tests it gave 4.50043 MHz and a
+deviation of 0.57 dB for the LPF at code 16, which shows that the fit sees a
+response that is not Butterworth.
+
+The model's tests (``tests/test_model.py`` and ``tests/test_model_fit.py``)
+write their parameter sets, and all passed in ``python3 -m pytest -q tests``
+(111 tests with the rest of the project).
+
+.. list-table:: Model tests
+   :header-rows: 1
+
+   * - Test
+     - Result
+   * - ideal Butterworth set at 4.6 MHz, with the I_A that the netlist's copy ratios need
+     - lpf_f3db_hz = 4,599,993.4 (-1.4e-6, tolerance 1e-5), DC gain equal to input_gm x mirror_ratio
+   * - every output of the ideal set at 1, 4.6 and 18.4 MHz against the Butterworth graph
+     - within 1e-4
+   * - loss, leads and copy errors at 1, 4.6 and 12 MHz against the graph solved in the frequency domain
+     - within 1e-4
+   * - I_A of stage 1 or stage 2 doubled
+     - 4.293 and 3.379 MHz, both outside 2%
+   * - I_A of stage 4 doubled, a pole pair in the right half plane
+     - the run fails
+   * - unity-gain frequency 0.9, 1.0 and 1.2 times the ideal at -40, 27 and 125 C
+     - cutoff 1.1 times the ideal at 76 C and 0.9 times at -100 C
+   * - tester's search on sets centred on codes 20, 11, 20.25 and 20.75
+     - codes 20, 11, 20 and 21
+   * - missing file, missing, unknown or repeated name, garbled line, word, trailing text, 1e999, falling temperatures
+     - each run fails with its message
+   * - outputs that overflow, an unknown trim code
+     - the run fails, and an unknown code shows as NaN on every output
+   * - the designed ratio and next of each pickoff against the top-level netlist
+     - equal

@@ -229,9 +229,10 @@ module foslogfilter_model #(
 
   // classical RK4 at a step h of 200 ps, vin a straight line between the samples at both ends
   // at 4.6 MHz (w h = 5.8e-3) RK4 leaves (w h)^5 / 120 = 5e-14 a step, and the straight-line input
-  // (w h)^2 / 12 = 2.8e-6 in magnitude (2.4e-5 dB, 1.3e-3 or 0.011 dB at 100 MHz). vin is taken at
-  // the end of each step, so a testbench that drives it half a step earlier adds half a step of pure
-  // delay (0.17 degrees at 4.6 MHz) and no magnitude error.
+  // (w h)^2 / 12 = 2.8e-6 in magnitude (2.4e-5 dB, 1.3e-3 or 0.011 dB at 100 MHz). deep in the
+  // hpf's stopband the difference at the summing node magnifies it (2e-4 of the hpf at 1 MHz, 66 dB
+  // down). vin is taken at the end of each step, so a testbench that drives it half a step earlier
+  // adds half a step of pure delay (0.17 degrees at 4.6 MHz) and no magnitude error.
   //
   // the step is linear in the state and both input samples, so it is composed once per code and
   // temperature as x(t + h) = P x(t) + g0 vin(t) + g1 vin(t + h). icarus runs a loop over arrays
