@@ -41,3 +41,18 @@ BLOCK_BENCHES := integrator int1_noise int5_thd input_stage pickoff output_mirro
 .PHONY: blocks
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+MODEL_TESTBENCHES := response f3db trim
+
+.PHONY: model
+model: $(MODEL_TESTBENCHES:%=build/model/%.vvp)
+
+build/model/%.vvp: model/foslogfilter.sv model/tb_%.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ model/foslogfilter.sv model/tb_$*.sv
+
+# PARAMS names a parameter file written by the model bench
+.PHONY: model-fit
+model-fit: model
+	@test -n "$(PARAMS)" || { echo "model-fit: give PARAMS=path, a parameter file written by the model bench"; exit 1; }
+	$(PYTHON) scripts/model_fit.py $(PARAMS) --record build/model/fit.txt
