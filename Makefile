@@ -4,7 +4,7 @@ MAIN_BENCHES := function supply thd noise step taps trimmed stopband startup
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: main test unit signoff sweeps clean gds png nodeset
+.PHONY: main test unit signoff sweeps clean gds png nodeset plots
 
 main:
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -29,6 +29,10 @@ png: gds
 # starting points of the whole filter's operating point, rewritten after a change to the circuit
 nodeset:
 	$(PYTHON) scripts/nodeset.py
+
+# the datasheet's curves, from fresh signoff sim runs in build/plots, two ngspice processes at a time
+plots: gds
+	$(PYTHON) scripts/datasheet_plots.py
 
 sweeps:
 	@for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done

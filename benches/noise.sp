@@ -13,6 +13,8 @@ let signal = gain[0] * 0.1 / sqrt(2)
 set signal_rms = "$&signal"
 
 noise v(lpp,lpn) vinp dec 20 10k 4.6meg
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let signal_ua = $signal_rms / 4k * 1e6
 let noise_na = onoise_total / 4k * 1e9

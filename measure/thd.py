@@ -51,13 +51,13 @@ def design_text(fixture_text):
     return "\n".join(parts)
 
 
-def main(fixture_path=filter.FIXTURE):
+def main(fixture_path=filter.FIXTURE, amplitude=AMPLITUDE):
     fixture = filter.fixture(fixture_path)
     npns = netlist.devices(design_text(fixture), fixture)
     pairs = [(nodes[0], nodes[2]) for _, nodes in npns]
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
-    sources = [f"vinp sp 0 dc {{vicm}} sin({{vicm}} {AMPLITUDE} {TONE:g})",
-               f"vinn sn 0 dc {{vicm}} sin({{vicm}} {-AMPLITUDE} {TONE:g})"]
+    sources = [f"vinp sp 0 dc {{vicm}} sin({{vicm}} {amplitude:g} {TONE:g})",
+               f"vinn sn 0 dc {{vicm}} sin({{vicm}} {-amplitude:g} {TONE:g})"]
     control = ["save v(lpp) v(lpn) " + " ".join(f"v({node})" for node in nodes),
                f"tran 0.5n {STOP:g} 0 0.5n",
                "wrdata collectors.txt " + " ".join(f"v({node})" for node in nodes),
