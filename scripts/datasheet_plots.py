@@ -1,5 +1,6 @@
 import argparse
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -140,7 +141,11 @@ def simulate(name):
     config, bench, *settings = RUNS[name]
     command = ["signoff", "sim", config, bench, *settings, "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
     print("==", " ".join(command), flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=ROOT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"== {name}: exit {done.returncode}, {minutes:.1f} CPU minutes", flush=True)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     (out / "commit").write_text(f"commit {commit.stdout.strip()}\n" if commit.returncode == 0 else "unknown commit\n")
     return done.returncode
