@@ -146,9 +146,18 @@ def simulate(name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     print(f"== {name}: exit {done.returncode}, {minutes:.1f} CPU minutes", flush=True)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    (out / "commit").write_text(f"commit {commit.stdout.strip()}\n" if commit.returncode == 0 else "unknown commit\n")
+    (out / "commit").write_text(revision() + "\n")
     return done.returncode
+
+
+def revision():
+    """The commit that a run was made at, with the tracked files that differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0 or changed.returncode != 0:
+        return "unknown commit"
+    files = changed.stdout.split()
+    return f"commit {commit.stdout.strip()}" + (f" with {', '.join(files)} changed" if files else "")
 
 
 def figure(title, out, name):
@@ -185,6 +194,8 @@ def plot_trimmed(out, path):
     for corner, points in cutoffs(out).items():
         temps, values, codes = zip(*points)
         axes.plot(temps, values, "o-", label=f"{corner}, code {', '.join(str(code) for code in sorted(set(codes)))}")
+    low, high = axes.get_ylim()
+    axes.set_ylim(min(low, CUTOFF_LIMITS_MHZ[0] - 0.15), max(high, CUTOFF_LIMITS_MHZ[1] + 0.15))
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("LPF -3 dB point (MHz)")
     save(axes, path)
@@ -203,7 +214,8 @@ def plot_distortion(out, path):
 def plot_noise(out, path):
     frequencies, density, dynamic_range = noise_density(out)
     axes = figure(f"LPF output noise current, tt, code 16, dynamic range {dynamic_range:.1f} dB", out, "noise")
-    axes.loglog(frequencies, density, label="differential output, 10 kHz to 4.6 MHz")
+    axes.semilogx(frequencies, density, label="differential output, 10 kHz to 4.6 MHz")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise current density (pA/sqrt(Hz))")
     save(axes, path)
