@@ -38,10 +38,11 @@ The figures come from five kinds of run. (e) is the fresh-clone `.ci/run` at com
 |---|---|
 | `make main` | the typical-corner benches of the whole filter, one after another, with `signoff sim`; each prints its figures and leaves `spec/table.md` |
 | `make test` | what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make plots` | the datasheet's curves: fresh `signoff sim` runs of the response, trimmed, distortion and noise benches at two ngspice processes at a time into `build/plots`, drawn into `doc/plots/` (about 70 CPU minutes) |
 
 `make nodeset` rewrites the generated starting points of the whole filter's operating point (benches/nodeset/) after a change to the circuit. `make gds` draws the integrator core, which `make test` and `make signoff` do first, and `make png` renders its picture. `make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). `make plots` also needs matplotlib (`pip install matplotlib`). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -75,6 +76,7 @@ The figures come from `signoff run signoff/integrator_core.toml` at commit 54295
 
 ## Documents
 
+- doc/datasheet.rst: the [datasheet](doc/datasheet.rst), with ports, operating conditions, electrical characteristics at every corner, the trim procedure, the converter interface and the main curves
 - doc/blocks.rst: block ports and nominal currents
 - doc/design_notes.rst: sizes, design failures with cause and fix, and every attempt at a missed row
 - doc/design_review.rst: the review findings and the runs that cover them
