@@ -1704,8 +1704,8 @@ fails. The DC gain is taken the same way with a 0.1 V input.
 
 tb_trim takes the DC gain and the 4.6 MHz gain at each code it tries. It
 keeps each bit, MSB first, whose code still lies more than 3 dB down, and then
-takes the nearer of that code and the next one to -3.0103 dB, the lower on a
-tie.
+takes the nearer of that code and the next one to -3 dB, the lower on a tie,
+exactly as the transistor search of the trim benches does.
 
 ``make model-fit PARAMS=path`` sweeps the LPF and HPF from 100 kHz to 100 MHz
 at 10 points a decade at codes 0, 16 and 31 and at -40, 27 and 125 C, fits

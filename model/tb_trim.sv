@@ -3,8 +3,7 @@
 module tb_trim;
 
   localparam real TRIM_HZ = 4.6e6;
-  localparam real KEEP_DB = -3.0;
-  localparam real TARGET_DB = -3.0103;
+  localparam real TARGET_DB = -3.0;
   localparam real SEARCH_TEMP = 27.0;
   localparam int CODES = 32;
 
@@ -25,7 +24,7 @@ module tb_trim;
   endtask
 
   // MSB first, keep each bit whose code still lies more than 3 dB down, then the nearer of that
-  // code and the next to -3.0103 dB, the lower one on a tie
+  // code and the next to -3 dB, the lower one on a tie
   initial begin
     int code, high;
     if (harness.real_argument("temp", SEARCH_TEMP) != SEARCH_TEMP)
@@ -35,7 +34,7 @@ module tb_trim;
     code = 0;
     for (int weight = 16; weight >= 1; weight /= 2) begin
       drop_at(code + weight);
-      if (drops[code + weight] < KEEP_DB) code += weight;
+      if (drops[code + weight] < TARGET_DB) code += weight;
     end
 
     high = (code + 1 < CODES) ? code + 1 : CODES - 1;
