@@ -42,7 +42,7 @@ The figures come from five kinds of run. (e) is the fresh-clone `.ci/run` at com
 
 `make nodeset` rewrites the generated starting points of the whole filter's operating point (benches/nodeset/) after a change to the circuit. `make gds` draws the integrator core, which `make test` and `make signoff` do first, and `make png` renders its picture. `make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner. `make model` builds the real-number model's testbenches in Icarus (build/model/), and `make model-fit PARAMS=path` fits the model's LPF and HPF to the fifth-order Butterworth at codes 0, 16 and 31 and -40, 27 and 125 C from a parameter file of the model bench.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Python 3 and pytest (`.ci/run` installs pytest). `make plots` also needs matplotlib (`pip install matplotlib`). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog (iverilog and vvp), Python 3 and pytest (`.ci/run` installs pytest). `make plots` also needs matplotlib (`pip install matplotlib`). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
 
 ## Ports
 
