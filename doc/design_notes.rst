@@ -465,7 +465,21 @@ lost point. Every whole-filter bench is now a command: the plain decks
 ``python3 -m measure.deck``, which takes the deck's sources and control lines
 and runs them at code 16 through the same starts as the searches, and the thd
 bench does the same. Where the caller's lines do not converge from the nodeset
-of the reached state, they run once more from the start that found it. The nodeset bench finds every state without a nodeset
+of the reached state, they run once more from the start that found it.
+
+The fresh-clone CI run of commit 3e2b595 (82 minutes on a machine shared with
+other runs) still gave no trim rows. The sweep at tt ran past its 45-minute
+safety net at code 28, because ngspice's own guess went first at every code and
+failed at about half of them, each failure taking 45 s to 2.5 minutes. The
+noise bench at fast_hot ran past its 10 minutes, because the nodeset of the
+reached state lost the point twice before the own guess that had found it was
+tried again. At slow_cold and fast_hot the sweep found no operating point at
+codes 7 and 6 from any start. Three changes followed: the caller's lines run
+first from the start that found the operating point, the start that found a
+die's last state goes first for its next run (in a trial sweep at tt, 28 codes
+in 25 minutes with one walk, at commit 05bc8ee with these changes), and the end
+of a 10 us supply ramp at the run's own code is the last start. That last start
+was not yet exercised on a failing case when it was committed. The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
 corner, then by four steps of temperature and supply from a condition already
 reached (each step converges by Newton in 3 to 4 s), and last from a power-up

@@ -66,7 +66,7 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     and brings a mismatch sample there too within seconds, and the given state of the same die. Where neither
     converges, the run walks to the new code, temperature and supply from that state in small steps, each starting
     from the one before, because Newton converges from a near state where gmin and source stepping fail. ngspice's
-    own guess comes last. The start that found the given state, where it is one of these, goes first."""
+    own guess comes next, and the end of a supply ramp last. The start that found the given state, where it is one of these, goes first."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
@@ -101,8 +101,26 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
                 return found
     found = attempt(title, lines, control, temp, vdd, code, f"{name}_own_guess", fixture_path, sources, False)
     if found is None:
+        seed = power_up(title, lines, temp, vdd, f"{name}_power_up", fixture_path)
+        found = attempt(title, lines, control, temp, vdd, code, f"{name}_from_power_up", fixture_path, sources, seed)
+    if found is None:
         raise spice.SimulationError(f"{name}: no operating point from any start, see {folder()}")
     return found
+
+
+def power_up(title, levels, temp, vdd, name, fixture_path):
+    """The state that the die reaches at the end of a supply ramp, as a nodeset: the last start, because the
+    transient takes minutes where an operating point takes seconds. The inputs sit at their DC level, which
+    every deck's sources share."""
+    from .nodeset import POWER_UP_RAMP, POWER_UP_STEP, POWER_UP_STOP, read_raw, write_nodeset
+
+    control = [*levels, "option method=gear reltol=1e-4", f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
+               f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g}",
+               "set filetype=ascii", f"write {name}.raw"]
+    spice.run(deck(title, control, AC_INPUT, fixture_path, False, temp, vdd), folder(), name)
+    seed = folder() / f"{name}.nodeset"
+    write_nodeset(read_raw(folder() / f"{name}.raw", last=True), seed)
+    return seed
 
 
 def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start):
