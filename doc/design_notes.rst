@@ -478,8 +478,15 @@ codes 7 and 6 from any start. Three changes followed: the caller's lines run
 first from the start that found the operating point, the start that found a
 die's last state goes first for its next run (in a trial sweep at tt, 28 codes
 in 25 minutes with one walk, at commit 69d6aa2; the whole sweep took 39 minutes on one thread of a loaded machine and met all four trim rows at tt, monotonic with a largest step of 2.87% and spans of 31.3% down and 28.7% up), and the end
-of a 10 us supply ramp at the run's own code is the last start. That last start
-was not yet exercised on a failing case when it was committed. The nodeset bench finds every state without a nodeset
+of a 10 us supply ramp at the run's own code is the last start. In the CI run
+of commit a00e8b8 code 7 at slow_cold again failed from every other start, and
+the ramp failed as well, because its transient first solved an operating point
+at the full supply (ngspice takes the source's dc value for it). The ramp now
+starts from zero with uic, and on that case it gave a state from which the
+code 7 operating point and its .ac converged (a run of measure.filter's
+power_up and attempt on the CI run's header, drop at 4.6 MHz -20.2 dB). The
+sweeps at slow_cold and fast_hot were not rerun after this change, so the trim
+rows stay pending there. The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
 corner, then by four steps of temperature and supply from a condition already
 reached (each step converges by Newton in 3 to 4 s), and last from a power-up

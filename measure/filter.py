@@ -114,8 +114,10 @@ def power_up(title, levels, temp, vdd, name, fixture_path):
     every deck's sources share."""
     from .nodeset import POWER_UP_RAMP, POWER_UP_STEP, POWER_UP_STOP, read_raw, write_nodeset
 
+    # no operating point is solved at the start (uic): with the supply at 0 and the pins and inputs driven, it
+    # was lost as well at slow_cold
     control = [*levels, "option method=gear reltol=1e-4", f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
-               f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g}",
+               f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g} uic",
                "set filetype=ascii", f"write {name}.raw"]
     spice.run(deck(title, control, AC_INPUT, fixture_path, False, temp, vdd), folder(), name)
     seed = folder() / f"{name}.nodeset"
