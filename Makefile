@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: main test unit signoff sweeps clean gds png nodeset plots
 
-main:
+main: gds
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 unit:

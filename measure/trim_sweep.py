@@ -1,8 +1,9 @@
 from . import filter, spice, trim
 from .trimmed import response
 
-# the -3 dB interpolation needs the 1 kHz reference and the band that every code's cutoff falls in
-SWEEP = "ac lin 81 1k 8.001meg"
+# the -3 dB interpolation needs the 1 kHz reference and the band that every code's cutoff falls in: code 31 at
+# fast_hot, 27 C and 3.6 V has its -3 dB point just above 8 MHz, so the band ends at 12 MHz, in 100 kHz steps
+SWEEP = "ac lin 121 1k 12.001meg"
 
 
 def main(fixture_path=filter.FIXTURE):
