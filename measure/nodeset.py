@@ -118,16 +118,6 @@ def operating_point(name, temp, vdd, nodeset):
     return read_raw(filter.folder() / f"{name}.raw")
 
 
-def powered_up(name, temp, vdd):
-    """The state that the filter reaches after a supply ramp, as a first guess where no operating point is found
-    otherwise. Only the last points of the transient are kept."""
-    control = ["option method=gear reltol=1e-4", f"alter @vsupply[pwl] = [ 0 0 {POWER_UP_RAMP:g} {vdd:g} ]",
-               f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 2 * POWER_UP_STEP:g} {POWER_UP_STEP:g}",
-               "set filetype=ascii", f"write {name}.raw"]
-    spice.run(filter.deck(f"power-up, {name}", control, nodeset=False, temp=temp, vdd=vdd), filter.folder(), name)
-    return read_raw(filter.folder() / f"{name}.raw", last=True)
-
-
 def write_nodeset(point, path):
     """The kept nodes of an operating point as .nodeset lines."""
     nodes = node_voltages(point)
@@ -176,8 +166,7 @@ def starting_point(corner_name, name, condition, reached):
             return stepped(name, start, start_point, *condition), f"stepped from {start[0]:g} C and {start[1]:g} V"
         except spice.SimulationError:
             pass
-    seed = filter.folder() / f"{name}_power_up.nodeset"
-    write_nodeset(powered_up(f"{name}_power_up", *condition), seed)
+    seed = filter.power_up(f"power-up, {name}", [], *condition, f"{name}_power_up", filter.FIXTURE)
     point = operating_point(f"{name}_from_power_up", *condition, nodeset=seed)
     if point is None:
         raise spice.SimulationError(f"no operating point at {name}")
