@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 from . import filter, spice, trim
 from .trimmed import response
 
@@ -5,13 +7,26 @@ from .trimmed import response
 # fast_hot, 27 C and 3.6 V has its -3 dB point just above 8 MHz, so the band ends at 12 MHz, in 100 kHz steps
 SWEEP = "ac lin 121 1k 12.001meg"
 
+# two chains outward from the middle code, side by side, each passing its state from code to code: a lost
+# operating point costs minutes at slow_cold, and one chain of 32 codes ran past an hour there
+CHAINS = (range(trim.MIDSCALE, trim.CODES), range(trim.MIDSCALE - 1, -1, -1))
 
-def main(fixture_path=filter.FIXTURE):
-    ordered, state = [], None
-    for code in range(trim.CODES):
+
+def chain(codes, fixture_path):
+    cutoffs, state = {}, None
+    for code in codes:
         state = response(code, ["save v(lpp) v(lpn)", SWEEP, f"let gain = db({filter.LPF})", f"wrdata code{code} gain"],
                          f"code{code}", fixture_path, state)
-        ordered.append(trim.f3db(spice.table(filter.folder() / f"code{code}")))
+        cutoffs[code] = trim.f3db(spice.table(filter.folder() / f"code{code}"))
+    return cutoffs
+
+
+def main(fixture_path=filter.FIXTURE):
+    cutoffs = {}
+    with ThreadPoolExecutor(len(CHAINS)) as pool:
+        for found in pool.map(chain, CHAINS, [fixture_path] * len(CHAINS)):
+            cutoffs.update(found)
+    ordered = [cutoffs[code] for code in range(trim.CODES)]
     for code in (0, trim.MIDSCALE, trim.CODES - 1):
         print(f"f3db_code{code}_mhz = {ordered[code] / 1e6:.5f}")
     for name, value in trim.sweep_metrics(ordered).items():

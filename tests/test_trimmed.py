@@ -36,6 +36,12 @@ def test_sweep_of_the_one_pole_stand_in(corner, capsys):
     assert printed["f3db_code16_mhz"] == pytest.approx(5.52 * 52 / 50 * 0.99763, rel=0.003)
 
 
+def test_sweep_fails_when_a_chain_fails(corner, tmp_path):
+    from measure import trim_sweep
+    with pytest.raises(spice.SimulationError):
+        trim_sweep.main(tmp_path / "none.sp")
+
+
 def test_stopband_of_the_one_pole_stand_in(corner, capsys):
     from measure import stopband
     stopband.main(ONE_POLE)

@@ -61,6 +61,10 @@ Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1
 
 The code is found on the tester at 27 C and 3.3 V. With a 4.6 MHz tone of 2 mVpp differential and a DC reference applied, the trim pins are searched bit by bit from the MSB for the highest code whose LPF gain at 4.6 MHz lies more than 3 dB under its DC gain, and then the nearer of that code and the next one to -3 dB is kept. The cutoff and stopband rows use that code, held fixed over supply and temperature. The testbenches do the same search with .ac (`measure/trimmed.py`), one operating point a run. The tone is kept 32 dB under full scale because a full-scale tone at the cutoff compresses the class-AB chain by 2 to 4 dB (`benches/full_scale.sp`), which would set the cutoff about 10% high.
 
+## Model
+
+model/foslogfilter.sv is a real-number SystemVerilog model of the five states, with the trim code and the temperature as inputs, run in Icarus. Each integrator is a state with gain I_A,k / (C n V_T) and its loss, fed by the input transconductance and the pickoff copies. The model bench takes every parameter from block runs at the corner under test, compares the model's LPF -3 dB point with the transistors' (model_cutoff), and runs the tester's search on the model and its code on the transistors (trim_by_model). The filter has no on-chip logic, because the trim code is static pins set by the tester. There is therefore no OpenROAD flow and no logic fault.
+
 ## Layout
 
 `integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummy cells (the kit cell without emitter window, heat marker and contacts), with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, and `signoff/integrator_core.toml` signs the block off on its own.
