@@ -484,9 +484,35 @@ the ramp failed as well, because its transient first solved an operating point
 at the full supply (ngspice takes the source's dc value for it). The ramp now
 starts from zero with uic, and on that case it gave a state from which the
 code 7 operating point and its .ac converged (a run of measure.filter's
-power_up and attempt on the CI run's header, drop at 4.6 MHz -20.2 dB). The
-sweeps at slow_cold and fast_hot were not rerun after this change, so the trim
-rows stay pending there. The nodeset bench finds every state without a nodeset
+power_up and attempt on the CI run's header, drop at 4.6 MHz -20.2 dB).
+
+With the ramp from zero the sweep at fast_hot gave a value at every code
+(``signoff sim signoff/foslogfilter.toml trim --corner fast_hot -j 1`` at
+commit c178ef6, one chain of 32 codes, 55 minutes on one thread): 4.1766 MHz at
+code 0, 6.2779 MHz at code 16 and 8.391 MHz at code 31, monotonic, largest step
+2.82%, spans 33.47% down and 33.66% up, so all four trim rows are met there on
+the extracted core. Codes 6 and 17 were found only by the power-up start. The
+sweep's band was widened to 12 MHz at that commit, because code 31 at fast_hot
+has its -3 dB point above the 8 MHz that the band ended at before.
+
+At slow_cold the same sweep lost the operating point at codes 7, 13, 14, 15,
+17 to 21 and beyond from the nodeset and from the walk, and each such code
+took 4 to 7 minutes before the power-up start found it (a failed start takes
+about 60 s, the power-up about 140 s, a converged start about 4 s); after 87
+minutes on one thread it had reached code 24 when the machine was shut down, so
+that run gave no figure. The sweep now runs as two chains outward from code 16
+(16 up to 31 and 15 down to 0) side by side, each stepping from its own last
+state, and signoff's safety net for it is 180 minutes.
+
+Solver options tried at slow_cold on code 17 from the code 16 state, none
+adopted: a nodeset of all 10,377 nodes of the code 16 operating point (ngspice
+rejects the internal nodes of the OSDI devices, and the point was lost after
+gmin and source stepping in 110 s); ``option itl1=1000``; ``gmin=1e-11
+gminsteps=20``; ``abstol=1e-10 vntol=1e-5``. ``option rshunt=1e12`` converged
+code 17 from two starts (18 s and 27 s) but not code 13 or code 18, and a shunt
+on every node changes the circuit, so it was not adopted either.
+
+The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
 corner, then by four steps of temperature and supply from a condition already
 reached (each step converges by Newton in 3 to 4 s), and last from a power-up
