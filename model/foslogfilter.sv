@@ -19,7 +19,7 @@ module foslogfilter_model #(
   localparam int SETS = 3;
   localparam int BITS = 5;
   localparam int OUTPUTS = 6;
-  localparam int NAMES = SETS * (4 + STAGES * (BITS + 7));
+  localparam int NAMES = SETS * (6 + STAGES * (BITS + 9));
 
   // designed copies of the pickoffs in the top level (ratio, next)
   // the diode is ratio units wide, the feedback copy one unit and the next-stage copy next units
@@ -62,6 +62,8 @@ module foslogfilter_model #(
       expected[n++] = $sformatf("input_gm_t%0d", i);
       expected[n++] = $sformatf("mirror_ratio_t%0d", i);
       expected[n++] = $sformatf("hpf_ratio_t%0d", i);
+      expected[n++] = $sformatf("input_lag_s_t%0d", i);
+      expected[n++] = $sformatf("mirror_lag_s_t%0d", i);
       for (int k = 1; k <= STAGES; k++) begin
         expected[n++] = $sformatf("ia%0d_base_t%0d", k, i);
         for (int b = 0; b < BITS; b++)
@@ -69,9 +71,11 @@ module foslogfilter_model #(
         expected[n++] = $sformatf("int%0d_unity_per_amp_t%0d", k, i);
         expected[n++] = $sformatf("int%0d_loss_ratio_t%0d", k, i);
         expected[n++] = $sformatf("int%0d_lead_s_t%0d", k, i);
+        expected[n++] = $sformatf("int%0d_lead_charge_t%0d", k, i);
         expected[n++] = $sformatf("pick%0d_feedback_t%0d", k, i);
         expected[n++] = $sformatf("pick%0d_next_t%0d", k, i);
         expected[n++] = $sformatf("pick%0d_lead_s_t%0d", k, i);
+        expected[n++] = $sformatf("pick%0d_lead_charge_t%0d", k, i);
       end
     end
     if (n != NAMES) $fatal(1, "model: %0d parameter names listed, %0d expected", n, NAMES);
@@ -107,6 +111,9 @@ module foslogfilter_model #(
     for (int i = 1; i < SETS; i++)
       if (!(lookup($sformatf("temp_t%0d", i)) > lookup($sformatf("temp_t%0d", i - 1))))
         $fatal(1, "model: %s has temperatures that do not rise", path);
+    for (int i = 0; i < SETS; i++)
+      if (lookup($sformatf("input_lag_s_t%0d", i)) < 0.0 || lookup($sformatf("mirror_lag_s_t%0d", i)) < 0.0)
+        $fatal(1, "model: %s has a negative input or mirror lag", path);
   endtask
 
   function automatic real lookup(input string name);
@@ -140,7 +147,7 @@ module foslogfilter_model #(
   real pickoff_lead [1:STAGES];
   real feedback [1:STAGES];
   real next [1:STAGES];
-  real input_gm, mirror_ratio, hpf_ratio;
+  real input_gm, mirror_ratio, hpf_ratio, input_lag, mirror_lag;
 
   task automatic stage_coefficients;
     real ia;
@@ -150,14 +157,20 @@ module foslogfilter_model #(
         if (trim[b]) ia += at_temperature($sformatf("ia%0d_bit%0d", k, b));
       unity[k] = ia * at_temperature($sformatf("int%0d_unity_per_amp", k));
       loss[k] = at_temperature($sformatf("int%0d_loss_ratio", k));
-      integrator_lead[k] = at_temperature($sformatf("int%0d_lead_s", k));
-      pickoff_lead[k] = at_temperature($sformatf("pick%0d_lead_s", k));
+
+      // a lead set by a parasitic capacitance over a transconductance follows 1 / I_A with the code
+      integrator_lead[k] = at_temperature($sformatf("int%0d_lead_s", k))
+                         + at_temperature($sformatf("int%0d_lead_charge", k)) / ia;
+      pickoff_lead[k] = at_temperature($sformatf("pick%0d_lead_s", k))
+                      + at_temperature($sformatf("pick%0d_lead_charge", k)) / ia;
       feedback[k] = at_temperature($sformatf("pick%0d_feedback", k)) / designed_ratio(k);
       next[k] = at_temperature($sformatf("pick%0d_next", k)) * designed_next(k) / designed_ratio(k);
     end
     input_gm = at_temperature("input_gm");
     mirror_ratio = at_temperature("mirror_ratio");
     hpf_ratio = at_temperature("hpf_ratio");
+    input_lag = at_temperature("input_lag_s");
+    mirror_lag = at_temperature("mirror_lag_s");
   endtask
 
   // signal flow graph at one state and input
@@ -166,7 +179,8 @@ module foslogfilter_model #(
   // with i_1 the summing-node current and i_k = next_(k-1) c_(k-1) further on. each pickoff copies
   //   c_k = x_k - (lead_int_k + lead_pick_k) dx_k/dt
   // forward at next_k and back, crossed, at feedback_k, so i_1 = input_gm vin - sum of feedback_k c_k.
-  // lpf = mirror_ratio next_5 c_5, hpf = hpf_ratio i_1 and bpf_k = x_k - lead_int_k dx_k/dt
+  // lpf = mirror_ratio next_5 c_5, hpf = hpf_ratio i_1 and bpf_k = x_k - lead_int_k dx_k/dt.
+  // vin here has passed the input stage's roll-off, and lpf passes the mirror's after the graph
   real graph_x [1:STAGES];
   real graph_u;
   real graph_d [1:STAGES];
@@ -285,8 +299,18 @@ module foslogfilter_model #(
     for (int k = 1; k <= STAGES; k++) g1[k] = rk_next[k];
   endtask
 
+  // one-pole roll-off y' = (u - y) / lag over one step, exact for u a straight line between samples
+  function automatic real lag_step(input real y, input real u0, input real u1, input real lag);
+    real decay;
+    if (lag <= 0.0) return u1;
+    decay = $exp(-step_s / lag);
+    return decay * (y - u0) + u1 - (u1 - u0) * lag * (1.0 - decay) / step_s;
+  endfunction
+
   // state and outputs
   real x [1:STAGES];
+  real input_current, input_current_last;
+  real lpf_current, lpf_current_last, lpf_filtered;
   real x_next [1:STAGES];
   real vin_last;
   bit loaded, ready;
@@ -297,7 +321,13 @@ module foslogfilter_model #(
     return $bitstoreal(64'h7ff8_0000_0000_0000);
   endfunction
 
-  task advance(input real u0, input real u1);
+  // the input stage's roll-off acts on vin ahead of the graph, and the output mirror's on the lpf
+  task advance(input real vin0, input real vin1);
+    real u0, u1;
+    u0 = input_current_last;
+    u1 = lag_step(input_current_last, vin0, vin1, input_lag);
+    input_current_last = u1;
+
     x_next[1] = p[1][1] * x[1] + p[1][2] * x[2] + p[1][3] * x[3] + p[1][4] * x[4] + p[1][5] * x[5] + g0[1] * u0 + g1[1] * u1;
     x_next[2] = p[2][1] * x[1] + p[2][2] * x[2] + p[2][3] * x[3] + p[2][4] * x[4] + p[2][5] * x[5] + g0[2] * u0 + g1[2] * u1;
     x_next[3] = p[3][1] * x[1] + p[3][2] * x[2] + p[3][3] * x[3] + p[3][4] * x[4] + p[3][5] * x[5] + g0[3] * u0 + g1[3] * u1;
@@ -309,7 +339,10 @@ module foslogfilter_model #(
     x[4] = x_next[4];
     x[5] = x_next[5];
 
-    lpf  = c[0][1] * x[1] + c[0][2] * x[2] + c[0][3] * x[3] + c[0][4] * x[4] + c[0][5] * x[5] + d[0] * u1;
+    lpf_current = c[0][1] * x[1] + c[0][2] * x[2] + c[0][3] * x[3] + c[0][4] * x[4] + c[0][5] * x[5] + d[0] * u1;
+    lpf_filtered = lag_step(lpf_filtered, lpf_current_last, lpf_current, mirror_lag);
+    lpf_current_last = lpf_current;
+    lpf = lpf_filtered;
     hpf  = c[1][1] * x[1] + c[1][2] * x[2] + c[1][3] * x[3] + c[1][4] * x[4] + c[1][5] * x[5] + d[1] * u1;
     bpf1 = c[2][1] * x[1] + c[2][2] * x[2] + c[2][3] * x[3] + c[2][4] * x[4] + c[2][5] * x[5] + d[2] * u1;
     bpf2 = c[3][1] * x[1] + c[3][2] * x[2] + c[3][3] * x[3] + c[3][4] * x[4] + c[3][5] * x[5] + d[3] * u1;
@@ -321,6 +354,9 @@ module foslogfilter_model #(
   // testbench that reads the outputs cannot mistake it for a response
   task hold_unknown;
     for (int k = 1; k <= STAGES; k++) x[k] = 0.0;
+    input_current_last = 0.0;
+    lpf_current_last = 0.0;
+    lpf_filtered = 0.0;
     lpf = not_a_number();
     hpf = lpf;
     bpf1 = lpf;
@@ -334,6 +370,9 @@ module foslogfilter_model #(
     string path;
     for (int k = 1; k <= STAGES; k++) x[k] = 0.0;
     vin_last = 0.0;
+    input_current_last = 0.0;
+    lpf_current_last = 0.0;
+    lpf_filtered = 0.0;
     if (!$value$plusargs("params=%s", path)) path = params;
     if (path == "") $fatal(1, "model: no parameter file, give +params=PATH");
     list_names();
