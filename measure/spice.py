@@ -40,23 +40,28 @@ def header_text(temp=None, vdd=None):
     return "\n".join([header, parts[1]])
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, messages_apart=False):
     """Run one deck in batch mode and return its output. Any ngspice error fails the run.
-    The output goes straight to the log, so a run that is stopped from outside still leaves one."""
+    The output goes straight to the log, so a run that is stopped from outside still leaves one. With
+    messages_apart, ngspice's messages go to NAME.err, because they are not buffered and can split a line of
+    the buffered output; both are checked for errors, and the output alone is returned."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    messages = folder / f"{name}.err"
     try:
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, text=True)
+        with log.open("w") as output, (messages.open("w") if messages_apart else open(os.devnull)) as apart:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                  stderr=apart if messages_apart else subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
     text = log.read_text()
+    checked = text + (messages.read_text() if messages_apart else "")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}, see {log}")
-    if match := ERROR.search(text):
+    if match := ERROR.search(checked):
         raise SimulationError(f"{name}: {match.group(0).strip()}, see {log}")
     return text
 
