@@ -1,4 +1,3 @@
-import cmath
 import math
 import os
 import re
@@ -53,10 +52,38 @@ def tag(temp):
 
 # block decks
 
-def block_deck(title, lines, control, temp, vdd):
+def block_deck(title, lines, control, temp, vdd, starts=()):
     return "\n".join([title, spice.header_text(temp, vdd), '.include "' + str(ROOT / "cells" / "integrator.sp") + '"',
-                      f'.include "{FIXTURES}"', ".option method=gear reltol=1e-4 klu", *lines,
+                      f'.include "{FIXTURES}"', ".option method=gear reltol=1e-4", *lines, *starts,
                       ".control", filter.QUICK_FAILURE, *control, ".endc", ".end", ""])
+
+
+# the whole filter's nets as the stage deck names them
+RENAMED = [(r"xdut\.xint(\d)\.", r"xs\1.xint."), (r"xdut\.xpick(\d)\.", r"xs\1.xpick."),
+           (r"xdut\.(xbias|xdac|xlowpass)\.", r"\1."), (r"xdut\.(i[ax]\d[pn]|vcas[12]|lowp|lown)\)", r"\1)"),
+           (r"xdut\.out(\d)([pn])\)", r"xs\1.out\2)"), (r"xdut\.sum([pn])\)", r"xs1.in\1)"),
+           (r"xdut\.in(\d)([pn])\)", r"xs\1.in\2)")]
+
+
+def block_starts(temp, vdd):
+    """The committed starting point of the whole filter nearest this condition, renamed for the stage deck. It is
+    a start only: at slow_cold and -40 C the stage deck finds no operating point from ngspice's own guess."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    candidates = [filter.nodeset_file(corner, temp, vdd)]
+    candidates += sorted(filter.NODESETS.glob(f"{corner}_{temp:g}c_*.sp")) + sorted(filter.NODESETS.glob(f"{corner}_*.sp"))
+    for path in candidates:
+        if path.is_file():
+            break
+    else:
+        return []
+    starts = []
+    for line in path.read_text().splitlines():
+        for pattern, replacement in RENAMED:
+            renamed, count = re.subn(pattern, replacement, line)
+            if count:
+                starts.append(renamed)
+                break
+    return starts
 
 
 BIAS = ["xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias",
@@ -170,9 +197,9 @@ def complex_values(text, names, suffix=""):
                         for index in (0, 1)) for name in names}
 
 
-def run_block(name, deck_parts, temp, vdd):
+def run_block(name, deck_parts, temp, vdd, starts=()):
     title, lines, control = deck_parts
-    return spice.run(block_deck(title, lines, control, temp, vdd), filter.folder(), name, messages_apart=True)
+    return spice.run(block_deck(title, lines, control, temp, vdd, starts), filter.folder(), name, messages_apart=True)
 
 
 # terms of the model from the block transfers
@@ -289,7 +316,7 @@ def block_runs(vdd):
     names = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     for index, temp in enumerate(TEMPERATURES):
         label = f"{tag(temp)}_{vdd:g}v"
-        text = run_block(f"stages_{label}", stage_deck(temp, vdd), temp, vdd)
+        text = run_block(f"stages_{label}", stage_deck(temp, vdd), temp, vdd, block_starts(temp, vdd))
         currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
         stages = {code: complex_values(text, names, f"_code{code}") for code in CODES}
         inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
