@@ -1631,7 +1631,9 @@ current of integrator k, which obeys
 
 where I_A,k is the base current plus the current of every set trim bit. Each
 pickoff copies c_k = x_k - (lead_int,k + lead_pick,k) dx_k/dt, with dx_k/dt
-taken from the state equation. The copy that feeds the next integrator is
+taken from the state equation. Each lead is lead_s + lead_charge / I_A,k,
+because a lead set by a parasitic capacitance over a transconductance follows
+1 / I_A as the code moves the currents. The copy that feeds the next integrator is
 i_(k+1) = next_k c_k, and the crossed feedback copies give the summing-node
 current i_1 = input_gm vin - sum of feedback_k c_k. Here feedback_k is the
 measured feedback copy over 1 / ratio_k, and next_k the measured next copy
@@ -1640,6 +1642,11 @@ and next (1, 1, 1/2, 1/4, 1) of the top level held as constants of the model.
 The outputs are
 
    lpf = mirror_ratio next_5 c_5,   hpf = hpf_ratio i_1,   bpf_k = x_k - lead_int,k dx_k/dt
+
+The input stage's roll-off acts on ``vin`` as input_gm / (1 + s input_lag)
+ahead of the graph, and the output mirror's on the LPF as 1 / (1 + s
+mirror_lag) behind it. Both lags are stepped exactly for an input that is a
+straight line between samples.
 
 The lead terms put dx_1/dt into the summing node through every copy. Every
 quantity along the chain is affine in dx_1/dt, so two trial passes of the graph
@@ -1688,7 +1695,11 @@ number or not finite, and temperatures that do not rise each end the run with
    * - int{k}_loss_ratio_t{i}
      - loss pole over the unity-gain frequency
    * - int{k}_lead_s_t{i}, pick{k}_lead_s_t{i}
-     - excess phase at 4.6 MHz as a time, positive for a lag (s)
+     - part of the excess phase at the code's cutoff that does not follow the code, as a time, positive for a lag (s)
+   * - int{k}_lead_charge_t{i}, pick{k}_lead_charge_t{i}
+     - part of that lead that goes as 1 / I_A,k (A s)
+   * - input_lag_s_t{i}, mirror_lag_s_t{i}
+     - one-pole roll-off of the input stage and of the output mirror into the converter load (s)
    * - pick{k}_feedback_t{i}, pick{k}_next_t{i}
      - feedback and next-stage copy over their designed ratios
    * - input_gm_t{i}
@@ -1768,3 +1779,79 @@ write their parameter sets, and all passed in ``python3 -m pytest -q tests``
      - the run fails, and an unknown code shows as NaN on every output
    * - the designed ratio and next of each pickoff against the top-level netlist
      - equal
+
+Model bench
+-----------
+
+The model bench (``python3 -m measure.model``, bench ``model`` of the
+foslogfilter configuration) takes the model's parameters from block runs at the
+corner that signoff gives it, writes them into its own run folder
+(``params_3.3v.txt``, and ``params_3v.txt`` or ``params_3.6v.txt`` at the
+corner's supply), and compares the model with the whole filter. Nothing is
+cached or shared with another bench.
+
+The block runs are made at -40, 27 and 125 C at the corner's supply, and again
+at 3.3 V where the corner's supply differs, because the tester's search runs at
+3.3 V.
+
+.. list-table:: Block runs of the model bench
+   :header-rows: 1
+
+   * - Run
+     - Drive
+     - Load
+     - Parameters
+   * - ptat_bias, trim_dac and the five integrators with their pickoffs, one deck
+     - trim pins through 1 kohm, each integrator input from a 10 Mohm Norton source and the trim_dac's own sink, I_A and I_X from the trim_dac over the top level's 50 fF wire loads
+     - next copies into the next integrator's input diodes (stage 5 into the output mirror and the converter load), feedback copies into the summing-node diodes
+     - ia{k}_base, ia{k}_bit{b}, int{k}_*, pick{k}_*, mirror_ratio, mirror_lag_s
+   * - input_stage with ptat_bias
+     - 50 ohm per pin
+     - integrator 1 input diodes with the feedback copies' standing current (4.27 times ibias), hpf_output into the converter load
+     - input_gm, input_lag_s, hpf_ratio
+
+Each integrator's input feed follows its own I_A at every code, at the ratios
+that the filter has at tt, code 16 and 27 C (1.232, 1.304, 2.235, 0.750 and
+0.276 for stages 1 to 5). Operating points at codes 0, 1, 2, 4, 8, 16 and 31
+give I_A against the code. At codes 0, 16 and 31, .ac takes every transfer at
+100 kHz and at the code's cutoff, 4.6 MHz x (36 + code) / 52. The integrator's
+w, loss and lead solve H = w (1 - s lead) / (s + w loss) at the two points,
+each copy's ratio and lead solve ratio (1 - s lead), and the input stage's and
+the mirror's lags solve gain / (1 + s lag). The leads of the three codes are
+fitted to lead_s + lead_charge / I_A by least squares, and w and the loss are
+taken at code 16. A copy or an integrator of the wrong sign, a lag that leads
+and a bit that adds no current fail the bench.
+
+The stage deck starts from the whole filter's committed nodeset nearest its
+condition, renamed to its own nets, because at -40 C it found no operating
+point from ngspice's own guess. The start does not set the solution, and it
+cut an operating point of the deck from about 20 s to 4 s.
+
+The top level's instance parameters (lead 5, 6, 5, 9, 18, ratio 3, 2, 1, 1, 1,
+next 1, 1, 1/2, 1/4, 1 and unit 1, 1, 1, 1/2, 1/2) are held in the bench as
+the model holds its designed ratios, and a test compares them with the
+netlist. A slip in the top-level netlist therefore shows only in the whole
+filter.
+
+The whole filter runs .ac from 1 kHz to 12 MHz in 100 kHz steps through
+``measure.filter.run_at``, which passes the state of the die from run to run.
+The model's -3 dB point is tb_f3db's, at -3.0103 dB, and the transistors' is
+taken at the same level below their 1 kHz gain.
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - f3db_model_code{c}_{t}_mhz, f3db_transistor_code{c}_{t}_mhz
+     - LPF -3 dB point of the model and of the whole filter, codes 0, 16 and 31 at -40, 27 and 125 C and the corner's supply
+   * - cutoff_error_pct
+     - largest difference of the model from the transistors (row model_cutoff)
+   * - cutoff_worst_code, cutoff_worst_temp_c
+     - the case of that difference
+   * - model_code, transistor_code
+     - the tester's search at 27 C and 3.3 V on the model and on the whole filter
+   * - trimmed_f3db_mhz
+     - whole filter at 27 C and 3.3 V with the model's code, at -3.0 dB as the trimmed bench takes it (row trim_by_model)
+   * - search_drop_code{c}_db
+     - drops of the transistor search

@@ -1,8 +1,6 @@
-import cmath
 import math
 import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -308,3 +306,19 @@ def test_designed_stages_match_the_netlist():
             stage = found.setdefault(int(match.group(2)), {"ratio": 1, "next": 1, "unit": 1})
             stage.update(settings)
     assert found == {k: {name: float(value) for name, value in design.items()} for k, design in model.DESIGNED.items()}
+
+
+def test_block_starts_rename_the_whole_filter_nets(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.filter, "NODESETS", tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    (tmp_path / "tt_-40c_3.3v.sp").write_text("\n".join([
+        "* generated", ".nodeset v(xdut.ia1n)=1.52", ".nodeset v(xdut.xint3.xcore.tp)=1.6",
+        ".nodeset v(xdut.xpick2.dp)=2.2", ".nodeset v(xdut.sump)=0.78", ".nodeset v(xdut.in4n)=0.71",
+        ".nodeset v(xdut.out5p)=1.3", ".nodeset v(xdut.xinput.tail)=0.8", ".nodeset v(xdut.xdac.sum)=0.5"]))
+    assert model.block_starts(-40, 3.3) == [
+        ".nodeset v(ia1n)=1.52", ".nodeset v(xs3.xint.xcore.tp)=1.6", ".nodeset v(xs2.xpick.dp)=2.2",
+        ".nodeset v(xs1.inp)=0.78", ".nodeset v(xs4.inn)=0.71", ".nodeset v(xs5.outp)=1.3",
+        ".nodeset v(xdac.sum)=0.5"]
+    assert model.block_starts(125, 3.3) == model.block_starts(-40, 3.3)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_hot")
+    assert model.block_starts(27, 3.3) == []
