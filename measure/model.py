@@ -65,11 +65,13 @@ RENAMED = [(r"xdut\.xint(\d)\.", r"xs\1.xint."), (r"xdut\.xpick(\d)\.", r"xs\1.x
            (r"xdut\.in(\d)([pn])\)", r"xs\1.in\2)")]
 
 
-def block_starts(temp, vdd):
-    """The committed starting point of the whole filter nearest this condition, renamed for the stage deck. It is
-    a start only: at slow_cold and -40 C the stage deck finds no operating point from ngspice's own guess."""
+def block_starts(temp, vdd, reached=None):
+    """The state that the whole filter reached at this code and condition, or else the committed starting point
+    nearest it, renamed for the stage deck. It is a start only: at slow_cold and -40 C the stage deck finds no
+    operating point from ngspice's own guess, nor at code 31 from the nodeset of code 16."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    candidates = [filter.nodeset_file(corner, temp, vdd)]
+    candidates = [Path(reached)] if reached else []
+    candidates += [filter.nodeset_file(corner, temp, vdd)]
     candidates += sorted(filter.NODESETS.glob(f"{corner}_{temp:g}c_*.sp")) + sorted(filter.NODESETS.glob(f"{corner}_*.sp"))
     for path in candidates:
         if path.is_file():
@@ -101,9 +103,9 @@ MASTERS = ["xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p p
            "xribin sibin 0 0 rppd w=0.5u l=57u b=0"]
 
 
-def stage_deck(temp, vdd):
-    """ptat_bias and trim_dac feeding the five integrators, each with its pickoff and the next stage as load. The
-    DAC's currents are read at code 0 and each single bit, and the transfers at codes 0, 16 and 31."""
+def stage_deck(temp, vdd, code):
+    """ptat_bias and trim_dac feeding the five integrators, each with its pickoff and the next stage as load, with
+    the transfers at one code. The run of code 0 also reads the DAC's currents at each single bit."""
     lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
     for bit in range(BITS):
         lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
@@ -114,8 +116,8 @@ def stage_deck(temp, vdd):
         design = DESIGNED[k]
         nodes = "lowp lown" if k == 5 else f"n{k}p n{k}n"
         lines += [f"via{k}{h} ia{k}{h} a{k}{h} 0" for h in "pn"]
-        # the first point starts from the feed of code 0 at a ptat bias
-        feed = INPUT_OVER_IA[k] * IA_CODE16[k] * 36 / 52 * (temp + 273.15) / 300.15
+        # the first point starts from the feed of this code at a ptat bias
+        feed = INPUT_OVER_IA[k] * IA_CODE16[k] * (36 + code) / 52 * (temp + 273.15) / 300.15
         lines.append(f"xs{k} {nodes} a{k}p a{k}n ix{k}p ix{k}n ias{k}p ias{k}n vcas1 vcas2 vdd stage "
                      f"lead={design['lead']} ratio={design['ratio']} next={design['next']} unit={design['unit']} "
                      f"iin={feed:.4g}")
@@ -130,17 +132,18 @@ def stage_deck(temp, vdd):
 
     transfers = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     control = ["save all"]
-    for code in (0, *BIT_CODES, *CODES[1:]):
+    transfer_code = code
+    for code in (code, *BIT_CODES) if code == 0 else (code,):
         control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
         control.append("op")
-        if code in CODES:
+        if code == transfer_code:
             # each feed follows its stage's I_A at this code, then the point is solved again
             for k in STAGES:
                 control += [f"let feed = {INPUT_OVER_IA[k]} * via{k}p#branch + {NORTON_TOP_UP:g}",
                             f"alter i.xs{k}.iinp dc = $&feed", f"alter i.xs{k}.iinn dc = $&feed"]
             control.append("op")
         control += [f'echo "ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES]
-        if code in CODES:
+        if code == transfer_code:
             # lin 3 puts the middle point on the code's cutoff
             control.append(f"ac lin 3 {LOW_HZ:g} {2 * cutoff_hz(code) - LOW_HZ:.9g}")
             for k in STAGES:
@@ -153,7 +156,7 @@ def stage_deck(temp, vdd):
                            .format(LOAD_OHM))
             control += echo_complex(transfers, f"_code{code}")
             control.append("setplot const")
-    return "integrators, pickoffs and trim_dac for the model\n", lines, control
+    return f"integrators, pickoffs and trim_dac for the model, code {transfer_code}\n", lines, control
 
 
 def input_deck(temp, vdd):
@@ -310,15 +313,20 @@ def parameter_set(currents, stages, inputs, index, temp):
     return values
 
 
-def block_runs(vdd):
-    """Every temperature set of the model at one supply, from block runs alone."""
+def block_runs(vdd, reached):
+    """Every temperature set of the model at one supply, from block runs alone; reached maps (code, temp, vdd) to
+    the state file of a whole-filter run, a start only."""
     values = {}
     names = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     for index, temp in enumerate(TEMPERATURES):
         label = f"{tag(temp)}_{vdd:g}v"
-        text = run_block(f"stages_{label}", stage_deck(temp, vdd), temp, vdd, block_starts(temp, vdd))
-        currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
-        stages = {code: complex_values(text, names, f"_code{code}") for code in CODES}
+        currents, stages = {}, {}
+        for code in CODES:
+            starts = block_starts(temp, vdd, reached.get((code, temp, vdd)))
+            text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, starts)
+            read = BIT_CODES + (0,) if code == 0 else (code,)
+            currents.update(spice.values(text, [f"ia{k}_code{read_code}" for k in STAGES for read_code in read]))
+            stages[code] = complex_values(text, names, f"_code{code}")
         inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
         values.update(parameter_set(currents, stages, inputs, index, temp))
     return values
@@ -390,29 +398,33 @@ def main():
     folder = filter.folder()
     build_model(folder)
 
+    # the whole filter first, so that its states can start the block runs
+    transistor_code, state = tester_search()
+    transistors, reached = {}, {}
+    for temp in (27, -40, 125):
+        for code in (16, 0, 31):
+            transistors[(code, temp)], state = transistor_f3db(temp, vdd, code, state)
+            reached[(code, temp, vdd)] = state.nodeset if state is not None else None
+
     supplies = [vdd] if math.isclose(vdd, trim.SEARCH_VDD) else [vdd, trim.SEARCH_VDD]
     params = {}
     for supply in supplies:
-        params[supply] = write_parameters(folder / f"params_{supply:g}v.txt", block_runs(supply), supply)
-
-    # the tester's search on the model, then on the transistors
-    model_code = int(run_model(folder, "trim", params[trim.SEARCH_VDD], ["code"], temp=trim.SEARCH_TEMP)["code"])
-    transistor_code, state = tester_search()
-    trimmed, state = transistor_f3db(trim.SEARCH_TEMP, trim.SEARCH_VDD, model_code, state, trim.TARGET_DB)
+        params[supply] = write_parameters(folder / f"params_{supply:g}v.txt", block_runs(supply, reached), supply)
 
     cases = {}
-    for temp in (27, -40, 125):
-        for code in (16, 0, 31):
-            model = run_model(folder, "f3db", params[vdd], ["lpf_f3db_hz"], code=code, temp=temp)["lpf_f3db_hz"]
-            transistor, state = transistor_f3db(temp, vdd, code, state)
-            cases[(code, temp)] = (model, transistor)
-            print(f"f3db_model_code{code}_{tag(temp)}_mhz = {model / 1e6:.5f}")
-            print(f"f3db_transistor_code{code}_{tag(temp)}_mhz = {transistor / 1e6:.5f}", flush=True)
-
+    for (code, temp), transistor in transistors.items():
+        model = run_model(folder, "f3db", params[vdd], ["lpf_f3db_hz"], code=code, temp=temp)["lpf_f3db_hz"]
+        cases[(code, temp)] = (model, transistor)
+        print(f"f3db_model_code{code}_{tag(temp)}_mhz = {model / 1e6:.5f}")
+        print(f"f3db_transistor_code{code}_{tag(temp)}_mhz = {transistor / 1e6:.5f}")
     error, (code, temp), _ = worst_error(cases)
     print(f"cutoff_error_pct = {error:.4f}")
     print(f"cutoff_worst_code = {code}")
     print(f"cutoff_worst_temp_c = {temp:g}")
+
+    # the tester's search on the model, and its code on the transistors
+    model_code = int(run_model(folder, "trim", params[trim.SEARCH_VDD], ["code"], temp=trim.SEARCH_TEMP)["code"])
+    trimmed, state = transistor_f3db(trim.SEARCH_TEMP, trim.SEARCH_VDD, model_code, state, trim.TARGET_DB)
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
     print(f"trimmed_f3db_mhz = {trimmed / 1e6:.5f}")
