@@ -1822,10 +1822,12 @@ fitted to lead_s + lead_charge / I_A by least squares, and w and the loss are
 taken at code 16. A copy or an integrator of the wrong sign, a lag that leads
 and a bit that adds no current fail the bench.
 
-The stage deck starts from the whole filter's committed nodeset nearest its
-condition, renamed to its own nets, because at -40 C it found no operating
-point from ngspice's own guess. The start does not set the solution, and it
-cut an operating point of the deck from about 20 s to 4 s.
+The whole filter runs first. Each code's stage deck then starts from the state
+that the whole filter reached at that code and condition, renamed to the
+deck's nets, or else from the committed nodeset nearest its condition. At -40
+C the deck found no operating point from ngspice's own guess, and at slow_cold
+none at code 31 from the nodeset of code 16. The start does not set the
+solution, and it cut an operating point of the deck from about 20 s to 4 s.
 
 The top level's instance parameters (lead 5, 6, 5, 9, 18, ratio 3, 2, 1, 1, 1,
 next 1, 1, 1/2, 1/4, 1 and unit 1, 1, 1, 1/2, 1/2) are held in the bench as

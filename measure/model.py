@@ -132,31 +132,33 @@ def stage_deck(temp, vdd, code):
 
     transfers = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     control = ["save all"]
-    transfer_code = code
-    for code in (code, *BIT_CODES) if code == 0 else (code,):
-        control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
-        control.append("op")
-        if code == transfer_code:
-            # each feed follows its stage's I_A at this code, then the point is solved again
-            for k in STAGES:
-                control += [f"let feed = {INPUT_OVER_IA[k]} * via{k}p#branch + {NORTON_TOP_UP:g}",
-                            f"alter i.xs{k}.iinp dc = $&feed", f"alter i.xs{k}.iinn dc = $&feed"]
-            control.append("op")
-        control += [f'echo "ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES]
-        if code == transfer_code:
-            # lin 3 puts the middle point on the code's cutoff
-            control.append(f"ac lin 3 {LOW_HZ:g} {2 * cutoff_hz(code) - LOW_HZ:.9g}")
-            for k in STAGES:
-                def difference(source):
-                    return f"(v.xs{k}.{source}p#branch - v.xs{k}.{source}n#branch)"
-                control += [f"let int{k} = {difference('vout')} / {difference('vin')}",
-                            f"let next{k} = {difference('vnext')} / {difference('vout')}",
-                            f"let feedback{k} = {difference('vfb')} / {difference('vout')}"]
-            control.append("let mirror = (v(lpp) - v(lpn)) / {:g} / (v.xs5.vnextp#branch - v.xs5.vnextn#branch)"
-                           .format(LOAD_OHM))
-            control += echo_complex(transfers, f"_code{code}")
-            control.append("setplot const")
-    return f"integrators, pickoffs and trim_dac for the model, code {transfer_code}\n", lines, control
+
+    # the bits are read first, nearest the start, because an operating point after the .ac was lost at slow_cold
+    if code == 0:
+        for bit_code in BIT_CODES:
+            control += trim.levels_control(trim.pin_levels(bit_code, vdd, bit_code, vdd, 1.0))
+            control += ["op", *(f'echo "ia{k}_code{bit_code} = $&via{k}p#branch"' for k in STAGES)]
+
+    # each feed follows its stage's I_A at this code, then the point is solved again
+    control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
+    control.append("op")
+    for k in STAGES:
+        control += [f"let feed = {INPUT_OVER_IA[k]} * via{k}p#branch + {NORTON_TOP_UP:g}",
+                    f"alter i.xs{k}.iinp dc = $&feed", f"alter i.xs{k}.iinn dc = $&feed"]
+    control += ["op", *(f'echo "ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES)]
+
+    # lin 3 puts the middle point on the code's cutoff
+    control.append(f"ac lin 3 {LOW_HZ:g} {2 * cutoff_hz(code) - LOW_HZ:.9g}")
+    for k in STAGES:
+        def difference(source):
+            return f"(v.xs{k}.{source}p#branch - v.xs{k}.{source}n#branch)"
+        control += [f"let int{k} = {difference('vout')} / {difference('vin')}",
+                    f"let next{k} = {difference('vnext')} / {difference('vout')}",
+                    f"let feedback{k} = {difference('vfb')} / {difference('vout')}"]
+    control.append("let mirror = (v(lpp) - v(lpn)) / {:g} / (v.xs5.vnextp#branch - v.xs5.vnextn#branch)"
+                   .format(LOAD_OHM))
+    control += echo_complex(transfers, f"_code{code}")
+    return f"integrators, pickoffs and trim_dac for the model, code {code}\n", lines, control
 
 
 def input_deck(temp, vdd):
