@@ -1857,3 +1857,58 @@ taken at the same level below their 1 kHz gain.
      - whole filter at 27 C and 3.3 V with the model's code, at -3.0 dB as the trimmed bench takes it (row trim_by_model)
    * - search_drop_code{c}_db
      - drops of the transistor search
+
+The bench's figures below are from the schematic with the extracted
+integrator core, ``signoff sim signoff/foslogfilter.toml model --corner
+CORNER -j 1``.
+
+.. list-table:: Model against the transistors at tt (commit ba78e3f), MHz
+   :header-rows: 1
+
+   * - Code
+     - -40 C, model / transistors
+     - 27 C, model / transistors
+     - 125 C, model / transistors
+   * - 0
+     - 3.1639 / 3.1696 (-0.18%)
+     - 3.2428 / 3.2463 (-0.11%)
+     - 3.0695 / 3.1694 (-3.15%)
+   * - 16
+     - 4.6111 / 4.6133 (-0.05%)
+     - 4.7234 / 4.7209 (+0.05%)
+     - 4.6443 / 4.6909 (-0.99%)
+   * - 31
+     - 5.9878 / 5.9697 (+0.30%)
+     - 6.1304 / 6.0757 (+0.90%)
+     - 6.2679 / 6.2723 (-0.07%)
+
+At tt the tester's search gave code 15 on the model and on the transistors,
+and the transistors at code 15 gave trimmed_f3db_mhz = 4.62691. The run took
+32.5 minutes on one thread, 18 of them in the block runs of that commit, which
+solved every operating point of a temperature in one deck without a start.
+
+**model_cutoff** (at most 2%)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - block runs with ideal I_A, I_X and sink sources set to the trim_dac's currents into stand-in loads, input stage and output mirror lags, leads following 1 / I_A
+     - 5.05% at tt, at code 0 and 125 C; the model 1.5% to 2% low at 27 C and 3% to 5% high at 125 C (model bench at tt on the working copy before commit a9c0cba)
+   * - 2
+     - the trim_dac drives the integrators in the block run, over the top level's 50 fF wire loads on the I_A and I_X nets
+     - 3.15% at tt, at code 0 and 125 C, every other case within 1% (model bench at tt, commit ba78e3f)
+
+The trim_dac's outputs load the I_A and I_X nodes with their own capacitance
+and output impedance, which ideal sources leave out. With them the stage 3 to 5
+leads rose by 0.5 to 1.2 ns, the unity-gain frequencies at 125 C fell by up to
+10% at stage 5, and the error at 27 C fell from 1.8% to 0.1% at code 0. What
+is left sits at code 0 and 125 C. There the stage 5 run gives a unity-gain
+frequency 5% below that of stage 4 (3.72 against 3.92 MHz), whose I_A is the
+same, while the two agree within 0.3% at 27 C. The model holds w and the loss
+at their code 16 values, so a stage whose gain per ampere changes with the
+code at 125 C is not followed. The next step is to take w and the loss of each
+code, like the leads.
