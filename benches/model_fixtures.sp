@@ -69,3 +69,23 @@ xwsn sn 0 cparasitic c=25f
 xwnextp nextp 0 cparasitic c=25f
 xwnextn nextn 0 cparasitic c=25f
 .ends stage
+
+* integrator k as trim_dac sees it, as in benches/trim_dac.sp: its input and two-vbe diodes and capacitors,
+* the input fed at the input quiescent current and the capacitor node held by diodes at the output's
+.subckt dac_load iap ian iasp iasn ixp ixn vref params: iin=1u iout=1u
+xcore xp xn tp tn cp cn 0 integrator_core
+vap iap tp 0
+van ian tn 0
+vsp xp iasp 0
+vsn xn iasn 0
+vxp ixp cp 0
+vxn ixn cn 0
+iinp vref xp {iin}
+iinn vref xn {iin}
+ioutp vref cp {iout}
+ioutn vref cn {iout}
+xop cp diodes
+xon cn diodes
+xwxp xp 0 cparasitic c=25f
+xwxn xn 0 cparasitic c=25f
+.ends dac_load

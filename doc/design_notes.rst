@@ -1805,6 +1805,10 @@ at 3.3 V where the corner's supply differs, because the tester's search runs at
      - trim pins through 1 kohm, each integrator input from a 10 Mohm Norton source and the trim_dac's own sink, I_A and I_X from the trim_dac over the top level's 50 fF wire loads
      - next copies into the next integrator's input diodes (stage 5 into the output mirror and the converter load), feedback copies into the summing-node diodes
      - ia{k}_base, ia{k}_bit{b}, int{k}_*, pick{k}_*, mirror_ratio, mirror_lag_s
+   * - ptat_bias and trim_dac, one deck
+     - trim pins through 1 kohm
+     - each I_A, I_X and sink output into its integrator's core and diodes, the input and output held at the filter's quiescent currents at tt and code 16, as benches/trim_dac.sp loads them
+     - I_A at codes 0, 1, 2, 4, 8, 16 and 31, hence ia{k}_base and ia{k}_bit{b}
    * - input_stage with ptat_bias
      - 50 ohm per pin
      - integrator 1 input diodes with the feedback copies' standing current (4.27 times ibias), hpf_output into the converter load
@@ -1812,14 +1816,18 @@ at 3.3 V where the corner's supply differs, because the tester's search runs at
 
 Each integrator's input feed follows its own I_A at every code, at the ratios
 that the filter has at tt, code 16 and 27 C (1.232, 1.304, 2.235, 0.750 and
-0.276 for stages 1 to 5). Operating points at codes 0, 1, 2, 4, 8, 16 and 31
-give I_A against the code. At codes 0, 16 and 31, .ac takes every transfer at
+0.276 for stages 1 to 5). Operating points of the trim_dac deck at codes 0,
+1, 2, 4, 8, 16 and 31 give I_A against the code; at slow_cold, -40 C and 3.0 V
+the integrators' deck lost its operating point at codes 1, 2 and 4 from every
+start, while the trim_dac deck found all seven from ngspice's own guess in 40 s
+(its I_A at code 0 within 0.002% of the integrators' deck). At codes 0, 16 and 31, .ac takes every transfer at
 100 kHz and at the code's cutoff, 4.6 MHz x (36 + code) / 52. The integrator's
 w, loss and lead solve H = w (1 - s lead) / (s + w loss) at the two points,
 each copy's ratio and lead solve ratio (1 - s lead), and the input stage's and
 the mirror's lags solve gain / (1 + s lag). The leads of the three codes are
-fitted to lead_s + lead_charge / I_A by least squares, and w and the loss are
-taken at code 16. A copy or an integrator of the wrong sign, a lag that leads
+fitted to lead_s + lead_charge / I_A by least squares, and w / I_A and the
+loss of the three codes in the same way, to unity_per_amp + unity_offset / I_A
+and loss_ratio + loss_charge / I_A. A copy or an integrator of the wrong sign, a lag that leads
 and a bit that adds no current fail the bench.
 
 The whole filter runs first. Each code's stage deck then starts from the state

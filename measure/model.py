@@ -39,6 +39,9 @@ DESIGNED = {1: {"lead": 5, "ratio": 3, "next": 1, "unit": 1},
 INPUT_OVER_IA = {1: 1.232, 2: 1.304, 3: 2.235, 4: 0.750, 5: 0.276}
 IA_CODE16 = {1: 39.4e-6, 2: 13.2e-6, 3: 4.12e-6, 4: 5.07e-6, 5: 5.07e-6}
 NORTON_TOP_UP = 0.8 / 10e6
+# integrator input and output quiescent currents at tt, code 16 and 27 C, the trim_dac's loads in its own deck
+DAC_LOAD_CURRENTS = {1: (48.5e-6, 43.7e-6), 2: (17.2e-6, 15.1e-6), 3: (9.2e-6, 6.1e-6), 4: (3.8e-6, 4.4e-6),
+                     5: (1.4e-6, 2.7e-6)}
 
 
 def cutoff_hz(code):
@@ -103,9 +106,33 @@ MASTERS = ["xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p p
            "xribin sibin 0 0 rppd w=0.5u l=57u b=0"]
 
 
+def dac_deck(temp, vdd):
+    """ptat_bias and trim_dac into the five integrators' cores and diodes, as benches/trim_dac.sp loads them, with
+    I_A of each stage at code 0, at each single bit and at code 31, one operating point after another. The
+    stage deck does not read the bits, because at slow_cold, -40 C and 3.0 V its operating point at codes 1, 2
+    and 4 was lost from every start, where this deck finds every code from ngspice's own guess."""
+    lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
+    for bit in range(BITS):
+        lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
+    ports = " ".join([f"ia{k}{h}" for k in STAGES for h in "pn"] + [f"ias{k}{h}" for k in STAGES for h in "pn"]
+                     + [f"ix{k}{h}" for k in STAGES for h in "pn"])
+    lines.append(f"xdac irefd trim4 trim3 trim2 trim1 trim0 {ports} vddd 0 trim_dac")
+    for k in STAGES:
+        # the integrator's input and output quiescent currents in the filter at tt and code 16
+        feed, output = DAC_LOAD_CURRENTS[k]
+        lines.append(f"xl{k} ia{k}p ia{k}n ias{k}p ias{k}n ix{k}p ix{k}n vref dac_load iin={feed:g} iout={output:g}")
+        lines += [f"xwia{k}{h} ia{k}{h} 0 cparasitic c=50f" for h in "pn"]
+        lines += [f"xwix{k}{h} ix{k}{h} 0 cparasitic c=50f" for h in "pn"]
+    control = ["save all"]
+    for code in DAC_CODES:
+        control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
+        control += ["op", *(f'echo "ia{k}_code{code} = $&v.xl{k}.vap#branch"' for k in STAGES)]
+    return "trim_dac for the model\n", lines, control
+
+
 def stage_deck(temp, vdd, code):
     """ptat_bias and trim_dac feeding the five integrators, each with its pickoff and the next stage as load, with
-    the transfers at one code. The run of code 0 also reads the DAC's currents at each single bit."""
+    the transfers at one code."""
     lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
     for bit in range(BITS):
         lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
@@ -133,19 +160,13 @@ def stage_deck(temp, vdd, code):
     transfers = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     control = ["save all"]
 
-    # the bits are read first, nearest the start, because an operating point after the .ac was lost at slow_cold
-    if code == 0:
-        for bit_code in BIT_CODES:
-            control += trim.levels_control(trim.pin_levels(bit_code, vdd, bit_code, vdd, 1.0))
-            control += ["op", *(f'echo "ia{k}_code{bit_code} = $&via{k}p#branch"' for k in STAGES)]
-
     # each feed follows its stage's I_A at this code, then the point is solved again
     control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
     control.append("op")
     for k in STAGES:
         control += [f"let feed = {INPUT_OVER_IA[k]} * via{k}p#branch + {NORTON_TOP_UP:g}",
                     f"alter i.xs{k}.iinp dc = $&feed", f"alter i.xs{k}.iinn dc = $&feed"]
-    control += ["op", *(f'echo "ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES)]
+    control += ["op", *(f'echo "stage_ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES)]
 
     # lin 3 puts the middle point on the code's cutoff
     control.append(f"ac lin 3 {LOW_HZ:g} {2 * cutoff_hz(code) - LOW_HZ:.9g}")
@@ -293,7 +314,7 @@ def parameter_set(currents, stages, inputs, index, temp):
         values[f"ia{k}_base_t{index}"] = base
         for bit, added in enumerate(bits):
             values[f"ia{k}_bit{bit}_t{index}"] = added
-        integrator_leads, pickoff_leads, ias = [], [], []
+        integrator_leads, pickoff_leads, ias, unity_per_amps, losses = [], [], [], [], []
         for code in CODES:
             transfers = stages[code]
             w, loss, lead = integrator_terms(LOW_HZ, transfers[f"int{k}"][0], cutoff_hz(code), transfers[f"int{k}"][1])
@@ -305,11 +326,14 @@ def parameter_set(currents, stages, inputs, index, temp):
             integrator_leads.append(lead)
             pickoff_leads.append(pickoff_lead)
             ias.append(ia)
+            unity_per_amps.append(w / ia)
+            losses.append(loss)
             if code == 16:
-                values[f"int{k}_unity_per_amp_t{index}"] = w / ia
-                values[f"int{k}_loss_ratio_t{index}"] = loss
                 values[f"pick{k}_next_t{index}"] = next_ratio * design["ratio"] / design["next"]
                 values[f"pick{k}_feedback_t{index}"] = feedback_ratio * design["ratio"]
+        # w / I_A = unity_per_amp + unity_offset / I_A and loss = loss_ratio + loss_charge / I_A, like the leads
+        values[f"int{k}_unity_per_amp_t{index}"], values[f"int{k}_unity_offset_t{index}"] = lead_fit(ias, unity_per_amps)
+        values[f"int{k}_loss_ratio_t{index}"], values[f"int{k}_loss_charge_t{index}"] = lead_fit(ias, losses)
         values[f"int{k}_lead_s_t{index}"], values[f"int{k}_lead_charge_t{index}"] = lead_fit(ias, integrator_leads)
         values[f"pick{k}_lead_s_t{index}"], values[f"pick{k}_lead_charge_t{index}"] = lead_fit(ias, pickoff_leads)
     return values
@@ -322,12 +346,12 @@ def block_runs(vdd, reached):
     names = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     for index, temp in enumerate(TEMPERATURES):
         label = f"{tag(temp)}_{vdd:g}v"
-        currents, stages = {}, {}
+        text = run_block(f"dac_{label}", dac_deck(temp, vdd), temp, vdd)
+        currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
+        stages = {}
         for code in CODES:
             starts = block_starts(temp, vdd, reached.get((code, temp, vdd)))
             text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, starts)
-            read = BIT_CODES + (0,) if code == 0 else (code,)
-            currents.update(spice.values(text, [f"ia{k}_code{read_code}" for k in STAGES for read_code in read]))
             stages[code] = complex_values(text, names, f"_code{code}")
         inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
         values.update(parameter_set(currents, stages, inputs, index, temp))

@@ -19,7 +19,7 @@ module foslogfilter_model #(
   localparam int SETS = 3;
   localparam int BITS = 5;
   localparam int OUTPUTS = 6;
-  localparam int NAMES = SETS * (6 + STAGES * (BITS + 9));
+  localparam int NAMES = SETS * (6 + STAGES * (BITS + 11));
 
   // designed copies of the pickoffs in the top level (ratio, next)
   // the diode is ratio units wide, the feedback copy one unit and the next-stage copy next units
@@ -69,7 +69,9 @@ module foslogfilter_model #(
         for (int b = 0; b < BITS; b++)
           expected[n++] = $sformatf("ia%0d_bit%0d_t%0d", k, b, i);
         expected[n++] = $sformatf("int%0d_unity_per_amp_t%0d", k, i);
+        expected[n++] = $sformatf("int%0d_unity_offset_t%0d", k, i);
         expected[n++] = $sformatf("int%0d_loss_ratio_t%0d", k, i);
+        expected[n++] = $sformatf("int%0d_loss_charge_t%0d", k, i);
         expected[n++] = $sformatf("int%0d_lead_s_t%0d", k, i);
         expected[n++] = $sformatf("int%0d_lead_charge_t%0d", k, i);
         expected[n++] = $sformatf("pick%0d_feedback_t%0d", k, i);
@@ -155,8 +157,12 @@ module foslogfilter_model #(
       ia = at_temperature($sformatf("ia%0d_base", k));
       for (int b = 0; b < BITS; b++)
         if (trim[b]) ia += at_temperature($sformatf("ia%0d_bit%0d", k, b));
-      unity[k] = ia * at_temperature($sformatf("int%0d_unity_per_amp", k));
-      loss[k] = at_temperature($sformatf("int%0d_loss_ratio", k));
+      // the unity-gain frequency and the loss follow the code: a current that does not scale with I_A (base
+      // current, junction leakage) adds an offset to w and a share of 1 / I_A to the loss
+      unity[k] = ia * at_temperature($sformatf("int%0d_unity_per_amp", k))
+               + at_temperature($sformatf("int%0d_unity_offset", k));
+      loss[k] = at_temperature($sformatf("int%0d_loss_ratio", k))
+              + at_temperature($sformatf("int%0d_loss_charge", k)) / ia;
 
       // a lead set by a parasitic capacitance over a transconductance follows 1 / I_A with the code
       integrator_lead[k] = at_temperature($sformatf("int%0d_lead_s", k))
@@ -175,7 +181,8 @@ module foslogfilter_model #(
 
   // signal flow graph at one state and input
   // the states x_k are the integrator output currents, and integrator k obeys
-  //   dx_k/dt = w_k (i_k - loss_k x_k), w_k = I_A,k(code, T) unity_per_amp_k
+  //   dx_k/dt = w_k (i_k - loss_k x_k), w_k = I_A,k(code, T) unity_per_amp_k + unity_offset_k,
+  //   loss_k = loss_ratio_k + loss_charge_k / I_A,k
   // with i_1 the summing-node current and i_k = next_(k-1) c_(k-1) further on. each pickoff copies
   //   c_k = x_k - (lead_int_k + lead_pick_k) dx_k/dt
   // forward at next_k and back, crossed, at feedback_k, so i_1 = input_gm vin - sum of feedback_k c_k.

@@ -57,7 +57,9 @@ def ideal_parameters(ia_scale=None, unity_scale=(1, 1, 1), code=16):
             for bit in range(5):
                 values[f"ia{k}_bit{bit}_t{i}"] = (1 << bit) * unit
             values[f"int{k}_unity_per_amp_t{i}"] = UNITY_PER_AMP * unity_scale[i]
+            values[f"int{k}_unity_offset_t{i}"] = 0
             values[f"int{k}_loss_ratio_t{i}"] = 0
+            values[f"int{k}_loss_charge_t{i}"] = 0
             values[f"int{k}_lead_s_t{i}"] = 0
             values[f"int{k}_lead_charge_t{i}"] = 0
             values[f"pick{k}_feedback_t{i}"] = 1
@@ -147,7 +149,9 @@ def flow_graph_response(values, frequency, code=16, i=1):
         ratio, next_ratio = DESIGNED[k]
         own = values[f"int{k}_lead_s_t{i}"] + values[f"int{k}_lead_charge_t{i}"] / ia
         pick = values[f"pick{k}_lead_s_t{i}"] + values[f"pick{k}_lead_charge_t{i}"] / ia
-        stage[k] = {"w": ia * values[f"int{k}_unity_per_amp_t{i}"], "loss": values[f"int{k}_loss_ratio_t{i}"],
+        w = ia * values[f"int{k}_unity_per_amp_t{i}"] + values[f"int{k}_unity_offset_t{i}"]
+        loss = values[f"int{k}_loss_ratio_t{i}"] + values[f"int{k}_loss_charge_t{i}"] / ia
+        stage[k] = {"w": w, "loss": loss,
                     "own": 1 - s * own, "copy": 1 - s * (own + pick),
                     "feedback": values[f"pick{k}_feedback_t{i}"] / ratio,
                     "next": values[f"pick{k}_next_t{i}"] * next_ratio / ratio}
@@ -173,6 +177,8 @@ def blocks_with_errors():
         for k in range(1, 6):
             values[f"int{k}_unity_per_amp_t{i}"] *= 1 - 0.01 * k
             values[f"int{k}_loss_ratio_t{i}"] = 0.002 * (3 - k)
+            values[f"int{k}_unity_offset_t{i}"] = 1.5e5 * (k - 3)
+            values[f"int{k}_loss_charge_t{i}"] = 2e-9 * (k - 2)
             values[f"int{k}_lead_s_t{i}"] = 0.4e-9 * (k - 2)
             values[f"pick{k}_feedback_t{i}"] = 1 + 0.01 * (k - 3)
             values[f"pick{k}_next_t{i}"] = 1 - 0.008 * (k - 3)

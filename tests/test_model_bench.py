@@ -198,7 +198,7 @@ def test_a_missing_or_garbled_echo_fails():
 
 # parameter file from synthetic block transfers
 
-KNOWN = {"unity_per_amp": 7.74e12, "loss": 0.003, "lead": 0.4e-9, "charge": 2e-15, "pick_lead": 1.1e-9,
+KNOWN = {"unity_per_amp": 7.74e12, "unity_offset": -2.1e6, "loss": 0.003, "loss_charge": 4e-9, "lead": 0.4e-9, "charge": 2e-15, "pick_lead": 1.1e-9,
          "pick_charge": 3e-15, "next": 1.01, "feedback": 0.98, "gm": 0.7e-3, "input_lag": 3.8e-9,
          "mirror": 0.5, "mirror_lag": 4.1e-9, "hpf": 0.125}
 
@@ -212,10 +212,11 @@ def synthetic_runs():
         for k in model.STAGES:
             ia = currents[f"ia{k}_code{code}"]
             design = model.DESIGNED[k]
-            w = KNOWN["unity_per_amp"] * ia
+            w = KNOWN["unity_per_amp"] * ia + KNOWN["unity_offset"]
+            loss = KNOWN["loss"] + KNOWN["loss_charge"] / ia
             integrator_lead = KNOWN["lead"] + KNOWN["charge"] / ia
             pickoff_lead = KNOWN["pick_lead"] + KNOWN["pick_charge"] / ia
-            transfers[f"int{k}"] = tuple(integrator(w, KNOWN["loss"], integrator_lead, f) for f in (model.LOW_HZ, fc))
+            transfers[f"int{k}"] = tuple(integrator(w, loss, integrator_lead, f) for f in (model.LOW_HZ, fc))
             next_ratio = KNOWN["next"] * design["next"] / design["ratio"]
             transfers[f"next{k}"] = tuple(copy(next_ratio, pickoff_lead, f) for f in (model.LOW_HZ, fc))
             feedback = KNOWN["feedback"] / design["ratio"]
@@ -248,7 +249,9 @@ def test_parameter_set_recovers_the_synthetic_blocks():
         assert values[f"ia{k}_base_t0"] == pytest.approx(unit(k) * 36, rel=1e-9)
         assert values[f"ia{k}_bit4_t0"] == pytest.approx(unit(k) * 16, rel=1e-9)
         assert values[f"int{k}_unity_per_amp_t1"] == pytest.approx(KNOWN["unity_per_amp"], rel=1e-6)
+        assert values[f"int{k}_unity_offset_t1"] == pytest.approx(KNOWN["unity_offset"], rel=1e-4)
         assert values[f"int{k}_loss_ratio_t1"] == pytest.approx(KNOWN["loss"], rel=1e-4)
+        assert values[f"int{k}_loss_charge_t1"] == pytest.approx(KNOWN["loss_charge"], rel=1e-4)
         assert values[f"int{k}_lead_s_t1"] == pytest.approx(KNOWN["lead"], rel=1e-4)
         assert values[f"int{k}_lead_charge_t1"] == pytest.approx(KNOWN["charge"], rel=1e-4)
         assert values[f"pick{k}_lead_s_t1"] == pytest.approx(KNOWN["pick_lead"], rel=1e-6)
