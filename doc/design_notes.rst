@@ -1750,6 +1750,36 @@ with loss, leads and copy errors of the tests it gave 4.50043 MHz and a
 deviation of 0.57 dB for the LPF at code 16, which shows that the fit sees a
 response that is not Butterworth.
 
+On the parameter file that the model bench wrote at tt and 3.3 V (schematic
+blocks with the extracted integrator core, ``signoff sim
+signoff/foslogfilter.toml model --corner tt -j 1`` at the working copy of
+commit a48c200, the first run with w and the loss following the code),
+``make model-fit`` gave:
+
+.. list-table:: Butterworth fit of the model at tt, 3.3 V
+   :header-rows: 1
+
+   * - Output
+     - -40 C, codes 0 / 16 / 31 (MHz, largest deviation dB)
+     - 27 C
+     - 125 C
+   * - LPF
+     - 3.120 / 4.483 / 5.756 (0.34, 0.62, 0.84)
+     - 3.207 / 4.604 / 5.909 (0.28, 0.54, 0.74)
+     - 3.258 / 4.717 / 6.128 (0.57, 0.52, 0.82)
+   * - HPF
+     - 2.827 / 4.035 / 5.162 (8.5, 8.1, 7.9)
+     - 2.906 / 4.160 / 5.320 (8.4, 8.0, 7.7)
+     - 3.013 / 4.322 / 5.574 (8.3, 8.0, 7.8)
+
+The LPF stays within 0.84 dB of a fifth-order Butterworth at every code and
+temperature. The HPF misses the fit by about 8 dB and its fitted cutoff sits
+about 10% under the LPF's; the fit prints only the largest deviation, so where
+along the sweep it sits was not read. The taps bench finds the transistors'
+HPF passband rising near 9 MHz and falling by 100 MHz, a shape that a
+Butterworth high-pass does not have. The sweep was run at tt only; slow_cold and
+fast_hot were not run.
+
 The model's tests (``tests/test_model.py`` and ``tests/test_model_fit.py``)
 write their parameter sets, and all passed in ``python3 -m pytest -q tests``
 (111 tests with the rest of the project).
