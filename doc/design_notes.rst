@@ -1847,10 +1847,13 @@ at 3.3 V where the corner's supply differs, because the tester's search runs at
 Each integrator's input feed follows its own I_A at every code, at the ratios
 that the filter has at tt, code 16 and 27 C (1.232, 1.304, 2.235, 0.750 and
 0.276 for stages 1 to 5). Operating points of the trim_dac deck at codes 0,
-1, 2, 4, 8, 16 and 31 give I_A against the code; at slow_cold, -40 C and 3.0 V
+1, 2, 4, 8 and 16 give I_A against the code; at slow_cold, -40 C and 3.0 V
 the integrators' deck lost its operating point at codes 1, 2 and 4 from every
 start, while the trim_dac deck found all seven from ngspice's own guess in 40 s
-(its I_A at code 0 within 0.002% of the integrators' deck). At codes 0, 16 and 31, .ac takes every transfer at
+(its I_A at code 0 within 0.002% of the integrators' deck). In the bench the
+same deck then lost code 31 after code 16, so the deck reads no further than
+code 16, and the fits below take each code's I_A from the integrators' deck of
+that code. At codes 0, 16 and 31, .ac takes every transfer at
 100 kHz and at the code's cutoff, 4.6 MHz x (36 + code) / 52. The integrator's
 w, loss and lead solve H = w (1 - s lead) / (s + w loss) at the two points,
 each copy's ratio and lead solve ratio (1 - s lead), and the input stage's and

@@ -17,7 +17,7 @@ TESTBENCHES = ("f3db", "trim")
 TEMPERATURES = (-40, 27, 125)
 CODES = (0, 16, 31)
 BIT_CODES = (1, 2, 4, 8)
-DAC_CODES = (0, *BIT_CODES, 16, 31)
+DAC_CODES = (0, *BIT_CODES, 16)
 STAGES = (1, 2, 3, 4, 5)
 BITS = 5
 LOW_HZ = 100e3
@@ -108,7 +108,7 @@ MASTERS = ["xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p p
 
 def dac_deck(temp, vdd):
     """ptat_bias and trim_dac into the five integrators' cores and diodes, as benches/trim_dac.sp loads them, with
-    I_A of each stage at code 0, at each single bit and at code 31, one operating point after another. The
+    I_A of each stage at code 0 and at each single bit, one operating point after another. The
     stage deck does not read the bits, because at slow_cold, -40 C and 3.0 V its operating point at codes 1, 2
     and 4 was lost from every start, where this deck finds every code from ngspice's own guess."""
     lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
@@ -322,7 +322,7 @@ def parameter_set(currents, stages, inputs, index, temp):
                                                   transfers[f"next{k}"][1])
             feedback_ratio, _ = copy_terms(LOW_HZ, transfers[f"feedback{k}"][0], cutoff_hz(code),
                                            transfers[f"feedback{k}"][1])
-            ia = currents[f"ia{k}_code{code}"]
+            ia = currents[f"stage_ia{k}_code{code}"]
             integrator_leads.append(lead)
             pickoff_leads.append(pickoff_lead)
             ias.append(ia)
@@ -352,6 +352,7 @@ def block_runs(vdd, reached):
         for code in CODES:
             starts = block_starts(temp, vdd, reached.get((code, temp, vdd)))
             text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, starts)
+            currents.update(spice.values(text, [f"stage_ia{k}_code{code}" for k in STAGES]))
             stages[code] = complex_values(text, names, f"_code{code}")
         inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
         values.update(parameter_set(currents, stages, inputs, index, temp))

@@ -113,6 +113,8 @@ def unit(k):
 def dac_currents():
     currents = {}
     for k in model.STAGES:
+        for code in model.CODES:
+            currents[f"stage_ia{k}_code{code}"] = unit(k) * (36 + code)
         for code in model.DAC_CODES:
             currents[f"ia{k}_code{code}"] = unit(k) * (36 + code)
             currents[f"sink{k}_code{code}"] = 0.99 * unit(k) * (36 + code)
@@ -210,7 +212,7 @@ def synthetic_runs():
         fc = model.cutoff_hz(code)
         transfers = {}
         for k in model.STAGES:
-            ia = currents[f"ia{k}_code{code}"]
+            ia = currents[f"stage_ia{k}_code{code}"]
             design = model.DESIGNED[k]
             w = KNOWN["unity_per_amp"] * ia + KNOWN["unity_offset"]
             loss = KNOWN["loss"] + KNOWN["loss_charge"] / ia
