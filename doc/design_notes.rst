@@ -1657,7 +1657,9 @@ current of integrator k, which obeys
 
 where I_A,k is the base current plus the current of every set trim bit. Each
 pickoff copies c_k = x_k - (lead_int,k + lead_pick,k) dx_k/dt, with dx_k/dt
-taken from the state equation. The copy that feeds the next integrator is
+taken from the state equation. Each lead is lead_s + lead_charge / I_A,k,
+because a lead set by a parasitic capacitance over a transconductance follows
+1 / I_A as the code moves the currents. The copy that feeds the next integrator is
 i_(k+1) = next_k c_k, and the crossed feedback copies give the summing-node
 current i_1 = input_gm vin - sum of feedback_k c_k. Here feedback_k is the
 measured feedback copy over 1 / ratio_k, and next_k the measured next copy
@@ -1666,6 +1668,11 @@ and next (1, 1, 1/2, 1/4, 1) of the top level held as constants of the model.
 The outputs are
 
    lpf = mirror_ratio next_5 c_5,   hpf = hpf_ratio i_1,   bpf_k = x_k - lead_int,k dx_k/dt
+
+The input stage's roll-off acts on ``vin`` as input_gm / (1 + s input_lag)
+ahead of the graph, and the output mirror's on the LPF as 1 / (1 + s
+mirror_lag) behind it. Both lags are stepped exactly for an input that is a
+straight line between samples.
 
 The lead terms put dx_1/dt into the summing node through every copy. Every
 quantity along the chain is affine in dx_1/dt, so two trial passes of the graph
@@ -1714,7 +1721,11 @@ number or not finite, and temperatures that do not rise each end the run with
    * - int{k}_loss_ratio_t{i}
      - loss pole over the unity-gain frequency
    * - int{k}_lead_s_t{i}, pick{k}_lead_s_t{i}
-     - excess phase at 4.6 MHz as a time, positive for a lag (s)
+     - part of the excess phase at the code's cutoff that does not follow the code, as a time, positive for a lag (s)
+   * - int{k}_lead_charge_t{i}, pick{k}_lead_charge_t{i}
+     - part of that lead that goes as 1 / I_A,k (A s)
+   * - input_lag_s_t{i}, mirror_lag_s_t{i}
+     - one-pole roll-off of the input stage and of the output mirror into the converter load (s)
    * - pick{k}_feedback_t{i}, pick{k}_next_t{i}
      - feedback and next-stage copy over their designed ratios
    * - input_gm_t{i}
@@ -1765,6 +1776,36 @@ with loss, leads and copy errors of the tests it gave 4.50043 MHz and a
 deviation of 0.57 dB for the LPF at code 16, which shows that the fit sees a
 response that is not Butterworth.
 
+On the parameter file that the model bench wrote at tt and 3.3 V (schematic
+blocks with the extracted integrator core, ``signoff sim
+signoff/foslogfilter.toml model --corner tt -j 1`` at the working copy of
+commit a48c200, the first run with w and the loss following the code),
+``make model-fit`` gave:
+
+.. list-table:: Butterworth fit of the model at tt, 3.3 V
+   :header-rows: 1
+
+   * - Output
+     - -40 C, codes 0 / 16 / 31 (MHz, largest deviation dB)
+     - 27 C
+     - 125 C
+   * - LPF
+     - 3.120 / 4.483 / 5.756 (0.34, 0.62, 0.84)
+     - 3.207 / 4.604 / 5.909 (0.28, 0.54, 0.74)
+     - 3.258 / 4.717 / 6.128 (0.57, 0.52, 0.82)
+   * - HPF
+     - 2.827 / 4.035 / 5.162 (8.5, 8.1, 7.9)
+     - 2.906 / 4.160 / 5.320 (8.4, 8.0, 7.7)
+     - 3.013 / 4.322 / 5.574 (8.3, 8.0, 7.8)
+
+The LPF stays within 0.84 dB of a fifth-order Butterworth at every code and
+temperature. The HPF misses the fit by about 8 dB and its fitted cutoff sits
+about 10% under the LPF's; the fit prints only the largest deviation, so where
+along the sweep it sits was not read. The taps bench finds the transistors'
+HPF passband rising near 9 MHz and falling by 100 MHz, a shape that a
+Butterworth high-pass does not have. The sweep was run at tt only; slow_cold and
+fast_hot were not run.
+
 The model's tests (``tests/test_model.py`` and ``tests/test_model_fit.py``)
 write their parameter sets, and all passed in ``python3 -m pytest -q tests``
 (111 tests with the rest of the project).
@@ -1794,3 +1835,147 @@ write their parameter sets, and all passed in ``python3 -m pytest -q tests``
      - the run fails, and an unknown code shows as NaN on every output
    * - the designed ratio and next of each pickoff against the top-level netlist
      - equal
+
+Model bench
+-----------
+
+The model bench (``python3 -m measure.model``, bench ``model`` of the
+foslogfilter configuration) takes the model's parameters from block runs at the
+corner that signoff gives it, writes them into its own run folder
+(``params_3.3v.txt``, and ``params_3v.txt`` or ``params_3.6v.txt`` at the
+corner's supply), and compares the model with the whole filter. Nothing is
+cached or shared with another bench.
+
+The block runs are made at -40, 27 and 125 C at the corner's supply, and again
+at 3.3 V where the corner's supply differs, because the tester's search runs at
+3.3 V.
+
+.. list-table:: Block runs of the model bench
+   :header-rows: 1
+
+   * - Run
+     - Drive
+     - Load
+     - Parameters
+   * - ptat_bias, trim_dac and the five integrators with their pickoffs, one deck
+     - trim pins through 1 kohm, each integrator input from a 10 Mohm Norton source and the trim_dac's own sink, I_A and I_X from the trim_dac over the top level's 50 fF wire loads
+     - next copies into the next integrator's input diodes (stage 5 into the output mirror and the converter load), feedback copies into the summing-node diodes
+     - ia{k}_base, ia{k}_bit{b}, int{k}_*, pick{k}_*, mirror_ratio, mirror_lag_s
+   * - ptat_bias and trim_dac, one deck
+     - trim pins through 1 kohm
+     - each I_A, I_X and sink output into its integrator's core and diodes, the input and output held at the filter's quiescent currents at tt and code 16, as benches/trim_dac.sp loads them
+     - I_A at codes 0, 1, 2, 4, 8, 16 and 31, hence ia{k}_base and ia{k}_bit{b}
+   * - input_stage with ptat_bias
+     - 50 ohm per pin
+     - integrator 1 input diodes with the feedback copies' standing current (4.27 times ibias), hpf_output into the converter load
+     - input_gm, input_lag_s, hpf_ratio
+
+Each integrator's input feed follows its own I_A at every code, at the ratios
+that the filter has at tt, code 16 and 27 C (1.232, 1.304, 2.235, 0.750 and
+0.276 for stages 1 to 5). Operating points of the trim_dac deck at codes 0,
+1, 2, 4, 8 and 16 give I_A against the code; at slow_cold, -40 C and 3.0 V
+the integrators' deck lost its operating point at codes 1, 2 and 4 from every
+start, while the trim_dac deck found all seven from ngspice's own guess in 40 s
+(its I_A at code 0 within 0.002% of the integrators' deck). In the bench the
+same deck then lost code 31 after code 16, so the deck reads no further than
+code 16, and the fits below take each code's I_A from the integrators' deck of
+that code. At codes 0, 16 and 31, .ac takes every transfer at
+100 kHz and at the code's cutoff, 4.6 MHz x (36 + code) / 52. The integrator's
+w, loss and lead solve H = w (1 - s lead) / (s + w loss) at the two points,
+each copy's ratio and lead solve ratio (1 - s lead), and the input stage's and
+the mirror's lags solve gain / (1 + s lag). The leads of the three codes are
+fitted to lead_s + lead_charge / I_A by least squares, and w / I_A and the
+loss of the three codes in the same way, to unity_per_amp + unity_offset / I_A
+and loss_ratio + loss_charge / I_A. A copy or an integrator of the wrong sign, a lag that leads
+and a bit that adds no current fail the bench.
+
+The whole filter runs first. Each code's stage deck then starts from the state
+that the whole filter reached at that code and condition, renamed to the
+deck's nets, or else from the committed nodeset nearest its condition. At -40
+C the deck found no operating point from ngspice's own guess, and at slow_cold
+none at code 31 from the nodeset of code 16. The start does not set the
+solution, and it cut an operating point of the deck from about 20 s to 4 s.
+
+The top level's instance parameters (lead 5, 6, 5, 9, 18, ratio 3, 2, 1, 1, 1,
+next 1, 1, 1/2, 1/4, 1 and unit 1, 1, 1, 1/2, 1/2) are held in the bench as
+the model holds its designed ratios, and a test compares them with the
+netlist. A slip in the top-level netlist therefore shows only in the whole
+filter.
+
+The whole filter runs .ac from 1 kHz to 12 MHz in 100 kHz steps through
+``measure.filter.run_at``, which passes the state of the die from run to run.
+The model's -3 dB point is tb_f3db's, at -3.0103 dB, and the transistors' is
+taken at the same level below their 1 kHz gain.
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - f3db_model_code{c}_{t}_mhz, f3db_transistor_code{c}_{t}_mhz
+     - LPF -3 dB point of the model and of the whole filter, codes 0, 16 and 31 at -40, 27 and 125 C and the corner's supply
+   * - cutoff_error_pct
+     - largest difference of the model from the transistors (row model_cutoff)
+   * - cutoff_worst_code, cutoff_worst_temp_c
+     - the case of that difference
+   * - model_code, transistor_code
+     - the tester's search at 27 C and 3.3 V on the model and on the whole filter
+   * - trimmed_f3db_mhz
+     - whole filter at 27 C and 3.3 V with the model's code, at -3.0 dB as the trimmed bench takes it (row trim_by_model)
+   * - search_drop_code{c}_db
+     - drops of the transistor search
+
+The bench's figures below are from the schematic with the extracted
+integrator core, ``signoff sim signoff/foslogfilter.toml model --corner
+CORNER -j 1``.
+
+.. list-table:: Model against the transistors at tt (commit ba78e3f), MHz
+   :header-rows: 1
+
+   * - Code
+     - -40 C, model / transistors
+     - 27 C, model / transistors
+     - 125 C, model / transistors
+   * - 0
+     - 3.1639 / 3.1696 (-0.18%)
+     - 3.2428 / 3.2463 (-0.11%)
+     - 3.0695 / 3.1694 (-3.15%)
+   * - 16
+     - 4.6111 / 4.6133 (-0.05%)
+     - 4.7234 / 4.7209 (+0.05%)
+     - 4.6443 / 4.6909 (-0.99%)
+   * - 31
+     - 5.9878 / 5.9697 (+0.30%)
+     - 6.1304 / 6.0757 (+0.90%)
+     - 6.2679 / 6.2723 (-0.07%)
+
+At tt the tester's search gave code 15 on the model and on the transistors,
+and the transistors at code 15 gave trimmed_f3db_mhz = 4.62691. The run took
+32.5 minutes on one thread, 18 of them in the block runs of that commit, which
+solved every operating point of a temperature in one deck without a start.
+
+**model_cutoff** (at most 2%)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - block runs with ideal I_A, I_X and sink sources set to the trim_dac's currents into stand-in loads, input stage and output mirror lags, leads following 1 / I_A
+     - 5.05% at tt, at code 0 and 125 C; the model 1.5% to 2% low at 27 C and 3% to 5% high at 125 C (model bench at tt on the working copy before commit a9c0cba)
+   * - 2
+     - the trim_dac drives the integrators in the block run, over the top level's 50 fF wire loads on the I_A and I_X nets
+     - 3.15% at tt, at code 0 and 125 C, every other case within 1% (model bench at tt, commit ba78e3f)
+
+The trim_dac's outputs load the I_A and I_X nodes with their own capacitance
+and output impedance, which ideal sources leave out. With them the stage 3 to 5
+leads rose by 0.5 to 1.2 ns, the unity-gain frequencies at 125 C fell by up to
+10% at stage 5, and the error at 27 C fell from 1.8% to 0.1% at code 0. What
+is left sits at code 0 and 125 C. There the stage 5 run gives a unity-gain
+frequency 5% below that of stage 4 (3.72 against 3.92 MHz), whose I_A is the
+same, while the two agree within 0.3% at 27 C. The model holds w and the loss
+at their code 16 values, so a stage whose gain per ampere changes with the
+code at 125 C is not followed. The next step is to take w and the loss of each
+code, like the leads.
