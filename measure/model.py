@@ -223,9 +223,33 @@ def complex_values(text, names, suffix=""):
                         for index in (0, 1)) for name in names}
 
 
-def run_block(name, deck_parts, temp, vdd, starts=()):
+def start_options(temp, vdd, reached=None):
+    """The starts that a stage deck tries in turn: the whole filter's reached state, ngspice's own guess, and the
+    committed starting point nearest the condition, each renamed for the deck. At slow_cold, 125 C and 3.0 V
+    code 0 found no operating point from the reached state and found it from ngspice's own guess in 62 s."""
+    options = [block_starts(temp, vdd, reached)] if reached else []
+    options.append([])
+    committed = block_starts(temp, vdd)
+    if committed and committed not in options:
+        options.append(committed)
+    return options
+
+
+def run_block(name, deck_parts, temp, vdd, options=((),)):
+    """The deck from each start in turn until one finds its operating point; any other failure, or a lost
+    point from every start, fails the bench. Each try keeps its own files, the first under name."""
     title, lines, control = deck_parts
-    return spice.run(block_deck(title, lines, control, temp, vdd, starts), filter.folder(), name, messages_apart=True)
+    folder = filter.folder()
+    for index, starts in enumerate(options):
+        label = name if index == 0 else f"{name}_start{index}"
+        try:
+            return spice.run(block_deck(title, lines, control, temp, vdd, starts), folder, label, messages_apart=True)
+        except spice.SimulationError:
+            found = "".join(path.read_text() for path in (folder / f"{label}.log", folder / f"{label}.err")
+                            if path.is_file())
+            if not spice.LOST.search(found):
+                raise
+    raise spice.SimulationError(f"{name}: no operating point from any of {len(options)} starts")
 
 
 # terms of the model from the block transfers
@@ -350,8 +374,8 @@ def block_runs(vdd, reached):
         currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
         stages = {}
         for code in CODES:
-            starts = block_starts(temp, vdd, reached.get((code, temp, vdd)))
-            text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, starts)
+            options = start_options(temp, vdd, reached.get((code, temp, vdd)))
+            text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, options)
             currents.update(spice.values(text, [f"stage_ia{k}_code{code}" for k in STAGES]))
             stages[code] = complex_values(text, names, f"_code{code}")
         inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])

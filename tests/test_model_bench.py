@@ -327,3 +327,60 @@ def test_block_starts_rename_the_whole_filter_nets(tmp_path, monkeypatch):
     assert model.block_starts(125, 3.3) == model.block_starts(-40, 3.3)
     monkeypatch.setenv("SIGNOFF_CORNER", "fast_hot")
     assert model.block_starts(27, 3.3) == []
+
+
+# starts of the block decks
+
+def fake_runs(tmp_path, monkeypatch, outcomes):
+    """spice.run stand-in: each call takes the next outcome, 'lost', 'broken' or a text, and leaves a log."""
+    monkeypatch.setattr(model.filter, "folder", lambda: tmp_path)
+    calls = []
+
+    def run(deck, folder, name, messages_apart=False):
+        outcome = outcomes[len(calls)]
+        calls.append((name, deck))
+        if outcome == "lost":
+            (tmp_path / f"{name}.err").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise spice.SimulationError(f"{name}: lost")
+        if outcome == "broken":
+            (tmp_path / f"{name}.log").write_text("Error: unknown subckt: stage\n")
+            raise spice.SimulationError(f"{name}: broken")
+        return outcome
+    monkeypatch.setattr(model.spice, "run", run)
+    monkeypatch.setattr(model.spice, "header_text", lambda temp=None, vdd=None: "* header")
+    return calls
+
+
+DECK = ("title\n", ["r1 a 0 1k"], ["op"])
+
+
+def test_a_lost_start_gives_way_to_the_next(tmp_path, monkeypatch):
+    calls = fake_runs(tmp_path, monkeypatch, ["lost", "found = 1"])
+    text = model.run_block("stages", DECK, 125, 3.0, [[".nodeset v(a)=1"], []])
+    assert text == "found = 1"
+    assert [name for name, _ in calls] == ["stages", "stages_start1"]
+    assert ".nodeset v(a)=1" in calls[0][1] and ".nodeset" not in calls[1][1]
+
+
+def test_a_failure_that_is_not_a_lost_point_fails_at_once(tmp_path, monkeypatch):
+    calls = fake_runs(tmp_path, monkeypatch, ["broken", "found = 1"])
+    with pytest.raises(spice.SimulationError, match="broken"):
+        model.run_block("stages", DECK, 125, 3.0, [[".nodeset v(a)=1"], []])
+    assert len(calls) == 1
+
+
+def test_lost_from_every_start_fails(tmp_path, monkeypatch):
+    fake_runs(tmp_path, monkeypatch, ["lost", "lost", "lost"])
+    with pytest.raises(spice.SimulationError, match="any of 3 starts"):
+        model.run_block("stages", DECK, 125, 3.0, [["a"], [], ["b"]])
+
+
+def test_start_options_in_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.filter, "NODESETS", tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    (tmp_path / "tt_125c_3.3v.sp").write_text("* generated\n.nodeset v(xdut.ia1n)=1.52\n")
+    reached = tmp_path / "reached.nodeset"
+    reached.write_text(".nodeset v(xdut.ia1n)=1.49\n")
+    assert model.start_options(125, 3.3, reached) == [
+        [".nodeset v(ia1n)=1.49"], [], [".nodeset v(ia1n)=1.52"]]
+    assert model.start_options(125, 3.3) == [[], [".nodeset v(ia1n)=1.52"]]
