@@ -1968,6 +1968,9 @@ solved every operating point of a temperature in one deck without a start.
    * - 2
      - the trim_dac drives the integrators in the block run, over the top level's 50 fF wire loads on the I_A and I_X nets
      - 3.15% at tt, at code 0 and 125 C, every other case within 1% (model bench at tt, commit ba78e3f)
+   * - 3
+     - w / I_A and the loss of each integrator fitted over codes 0, 16 and 31 as A + B / I_A, like the leads, where attempt 2 held their code 16 values
+     - 0.58% at tt (code 31, 27 C) and 1.96% at fast_hot (code 31, 125 C), met; slow_cold below (model bench at the working copy of commit a48c200 at tt and fast_hot, one thread each)
 
 The trim_dac's outputs load the I_A and I_X nodes with their own capacitance
 and output impedance, which ideal sources leave out. With them the stage 3 to 5
@@ -1979,3 +1982,13 @@ same, while the two agree within 0.3% at 27 C. The model holds w and the loss
 at their code 16 values, so a stage whose gain per ampere changes with the
 code at 125 C is not followed. The next step is to take w and the loss of each
 code, like the leads.
+
+Attempt 3 did that, and the error at code 0 and 125 C at tt fell from 3.15% to
+0.35%. At fast_hot the model lies above the transistors in every case, by
+0.3% to 0.7% at -40 C, 0.3% to 1.5% at 27 C and 1.5% to 2.0% at 125 C, so the
+figure there sits just inside the limit. The block runs feed integrator 1
+from a 10 Mohm Norton source, where the filter's summing node also carries
+the input stage's output and the hpf_output replica; their conductance adds
+loss to stage 1 that the model does not take, and at fast_hot and 125 C, where
+the currents and the cutoff are highest, that is the first candidate for what
+is left. It was not measured.

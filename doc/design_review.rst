@@ -170,6 +170,11 @@ row names the trial run that gave its result.
      - serious
      - Sense device scaled with the core (two units for 8:64), start-up counted only with the injector under 1% of the core current, the nodeset refused in such a state.
      - startup at every corner and at ff, -40 C and 3.6 V: injector under 1e-20 A, started before the reference time (0 us). The planted start-up fault still gives 1000.
+   * - S12
+     - A planted wrong copy ratio inside a block moves the model's block-run parameters and the transistors together, so it cannot fail model_cutoff.
+     - moderate
+     - The model's fault is a slip in the top-level netlist that the block runs do not see: pickoff 2 given ratio 1 instead of 2 (tests/faults/pickoff2_given_ratio_1.patch), failing trim_by_model.
+     - The model bench on a patched copy at tt (``signoff sim signoff/foslogfilter.toml model --corner tt -j 1``, commit a48c200 with the patch applied): the model is unchanged (4.71684 MHz at code 16 and 27 C, equal to the unpatched run), the transistors fall to 3.21675 MHz there, model_cutoff 57.4% and trim_by_model 3.15 MHz with the model's code 15, both missed; without the patch 0.58% and 4.63 MHz, both met. The sign-off run's faults check reruns it.
    * - S13
      - No real-device change passed -40.4 dB of THD.
      - serious

@@ -106,17 +106,23 @@ MASTERS = ["xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p p
            "xribin sibin 0 0 rppd w=0.5u l=57u b=0"]
 
 
-def dac_deck(temp, vdd):
-    """ptat_bias and trim_dac into the five integrators' cores and diodes, as benches/trim_dac.sp loads them, with
-    I_A of each stage at code 0 and at each single bit, one operating point after another. The
-    stage deck does not read the bits, because at slow_cold, -40 C and 3.0 V its operating point at codes 1, 2
-    and 4 was lost from every start, where this deck finds every code from ngspice's own guess."""
+def dac_lines():
+    """Supplies, ptat_bias and trim_dac with its pins through 1 kohm, all at code 0."""
     lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
     for bit in range(BITS):
         lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
     ports = " ".join([f"ia{k}{h}" for k in STAGES for h in "pn"] + [f"ias{k}{h}" for k in STAGES for h in "pn"]
                      + [f"ix{k}{h}" for k in STAGES for h in "pn"])
     lines.append(f"xdac irefd trim4 trim3 trim2 trim1 trim0 {ports} vddd 0 trim_dac")
+    return lines
+
+
+def dac_deck(temp, vdd):
+    """ptat_bias and trim_dac into the five integrators' cores and diodes, as benches/trim_dac.sp loads them, with
+    I_A of each stage at code 0 and at each single bit, one operating point after another. The
+    stage deck does not read the bits, because at slow_cold, -40 C and 3.0 V its operating point at codes 1, 2
+    and 4 was lost from every start, where this deck finds every code from ngspice's own guess."""
+    lines = dac_lines()
     for k in STAGES:
         # the integrator's input and output quiescent currents in the filter at tt and code 16
         feed, output = DAC_LOAD_CURRENTS[k]
@@ -133,12 +139,7 @@ def dac_deck(temp, vdd):
 def stage_deck(temp, vdd, code):
     """ptat_bias and trim_dac feeding the five integrators, each with its pickoff and the next stage as load, with
     the transfers at one code."""
-    lines = [*SUPPLIES, "vsupd vddd 0 {vdd}", *BIAS, *MASTERS[1:], "vmiref iref irefd 0"]
-    for bit in range(BITS):
-        lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
-    ports = " ".join([f"ia{k}{h}" for k in STAGES for h in "pn"] + [f"ias{k}{h}" for k in STAGES for h in "pn"]
-                     + [f"ix{k}{h}" for k in STAGES for h in "pn"])
-    lines.append(f"xdac irefd trim4 trim3 trim2 trim1 trim0 {ports} vddd 0 trim_dac")
+    lines = dac_lines()
     for k in STAGES:
         design = DESIGNED[k]
         nodes = "lowp lown" if k == 5 else f"n{k}p n{k}n"
