@@ -504,6 +504,19 @@ that run gave no figure. The sweep now runs as two chains outward from code 16
 (16 up to 31 and 15 down to 0) side by side, each stepping from its own last
 state, and signoff's safety net for it is 180 minutes.
 
+The two-chain sweep at slow_cold (``signoff sim signoff/foslogfilter.toml trim
+--corner slow_cold -j 1`` at commit 7271bea with the safety net at 180
+minutes) ran the down chain to code 0 in 30 minutes. The up chain lost the
+operating point at most codes above 16 and found each by the power-up start,
+until code 28, which was lost from every start (the corner's nodeset, the state
+of code 27, the walk from code 27, whose first step failed, ngspice's own guess,
+and the final state of the power-up transient), after 97 minutes, so the run
+gave no value.
+Read back from its run folder with the sweep's own interpolation, codes 0 to 27
+give 2.438 MHz at code 0, 3.551 MHz at code 16 and 4.319 MHz at code 27,
+monotonic, largest step 2.90% (code 0 to 1), span down 31.3%. The trim rows
+stay pending at slow_cold for this lost point.
+
 Solver options tried at slow_cold on code 17 from the code 16 state, none
 adopted: a nodeset of all 10,377 nodes of the code 16 operating point (ngspice
 rejects the internal nodes of the OSDI devices, and the point was lost after
@@ -1970,7 +1983,7 @@ solved every operating point of a temperature in one deck without a start.
      - 3.15% at tt, at code 0 and 125 C, every other case within 1% (model bench at tt, commit ba78e3f)
    * - 3
      - w / I_A and the loss of each integrator fitted over codes 0, 16 and 31 as A + B / I_A, like the leads, where attempt 2 held their code 16 values
-     - 0.58% at tt (code 31, 27 C) and 1.96% at fast_hot (code 31, 125 C), met; slow_cold below (model bench at the working copy of commit a48c200 at tt and fast_hot, one thread each)
+     - 0.58% at tt (code 31, 27 C), 0.59% at slow_cold (code 16, 125 C) and 1.96% at fast_hot (code 31, 125 C), met at every corner (model bench at the working copy of commit a48c200 at tt and fast_hot and at commit a8a93e1 at slow_cold, one thread each)
 
 The trim_dac's outputs load the I_A and I_X nodes with their own capacitance
 and output impedance, which ideal sources leave out. With them the stage 3 to 5
@@ -1982,6 +1995,57 @@ same, while the two agree within 0.3% at 27 C. The model holds w and the loss
 at their code 16 values, so a stage whose gain per ampere changes with the
 code at 125 C is not followed. The next step is to take w and the loss of each
 code, like the leads.
+
+.. list-table:: Model against the transistors, attempt 3, MHz (model / transistors)
+   :header-rows: 1
+
+   * - Corner, code
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt, 0
+     - 3.1697 / 3.1696
+     - 3.2516 / 3.2463
+     - 3.1804 / 3.1694
+   * - tt, 16
+     - 4.6102 / 4.6133
+     - 4.7168 / 4.7209
+     - 4.7074 / 4.6909
+   * - tt, 31
+     - 5.9810 / 5.9697
+     - 6.1108 / 6.0757
+     - 6.2800 / 6.2723
+   * - slow_cold, 0
+     - 2.4325 / 2.4392
+     - 2.4985 / 2.5049
+     - 2.4648 / 2.4728
+   * - slow_cold, 16
+     - 3.5378 / 3.5525
+     - 3.6265 / 3.6413
+     - 3.5678 / 3.5890
+   * - slow_cold, 31
+     - 4.5910 / 4.6013
+     - 4.7006 / 4.7011
+     - 4.7010 / 4.6862
+   * - fast_hot, 0
+     - 4.2590 / 4.2439
+     - 4.3493 / 4.3241
+     - 4.2450 / 4.1791
+   * - fast_hot, 16
+     - 6.1916 / 6.1694
+     - 6.2961 / 6.2799
+     - 6.3775 / 6.2810
+   * - fast_hot, 31
+     - 8.0264 / 7.9760
+     - 8.1444 / 8.0273
+     - 8.5593 / 8.3944
+
+The tester's search found the same code on the model and on the transistors
+at every corner: code 15 at tt, 29 at slow_cold and 2 at fast_hot, and the
+transistors at that code gave trimmed_f3db_mhz = 4.627, 4.587 and 4.543 MHz
+(row trim_by_model, 4.37 to 4.83 MHz, met). The slow_cold run took 41 minutes
+on one thread, most of it in stage decks that lost their operating point from
+the first start and found it from the next.
 
 Attempt 3 did that, and the error at code 0 and 125 C at tt fell from 3.15% to
 0.35%. At fast_hot the model lies above the transistors in every case, by

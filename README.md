@@ -16,8 +16,8 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.62 (e) | 4.03 to 4.66, seed 3 at code 31 short (e) | 4.36 to 5.08 (e) | pending |
-| trim_monotonic, trim_step | 1, at most 3% | 1, 2.87% (f) | no value (e) | no value (e) | met at tt (f) |
-| trim_span_down, trim_span_up | at least 25% each | 31.3%, 28.7% (f) | no value (e) | no value (e) | met at tt (f) |
+| trim_monotonic, trim_step | 1, at most 3% | 1, 2.87% (f) | no value: code 28 lost; 1, 2.90% over codes 0 to 27 (h) | 1, 2.82% (g) | pending at slow_cold |
+| trim_span_down, trim_span_up | at least 25% each | 31.3%, 28.7% (f) | no value: code 28 lost; 31.3% down (h) | 33.47%, 33.66% (g) | pending at slow_cold |
 | lpf_stopband at 18.4 MHz | at least 45 dB | 59.9 (a) | 68.2 (a) | 53.5 (a) | met |
 | hpf_stopband at 1.15 MHz | at least 45 dB | 60.0 (a) | 51.7 (a) | 68.1 (a) | met |
 | thd at 1 MHz, 200 mVpp | at most -46 dB | -36.2 (a), -36.9 (e) | -37.0 (a), -40.5 (e) | -33.4 (a), -33.9 (e) | pending |
@@ -27,10 +27,11 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | npn_vce | at most 1.5 V | 1.15 (a) | 1.20 (a) | 1.12 (a) | met |
 | filter_typical, filter_corners | at least 40 dB | 62.1 (a) | 70.0 (a) | 52.8 (a) | met |
 | step_overshoot | at most 20% | 6.1 (a) | 4.2 (a) | 7.3 (a) | met |
-| model_cutoff, trim_by_model | 2%, 4.37 to 4.83 MHz | | | | model built, its bench not yet in the configuration |
+| model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.58% (i) | 0.59% (i) | 1.96% (i) | met |
+| trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.627, code 15 (i) | 4.587, code 29 (i) | 4.543, code 2 (i) | met |
 | core_unity_gain (integrator_core configuration) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at commit 3e2b595 on the extracted core, which took 82 minutes on 8 cores shared with other work and ended in SIGNOFF FAIL: the trim sweep ran past its 45-minute safety net at tt and lost its operating point at codes 7 and 6 at slow_cold and fast_hot, and the noise bench ran past its 10 minutes at fast_hot, so those rows gave no value. (f) `signoff sim signoff/foslogfilter.toml trim --corner tt` at commit 69d6aa2 with the extracted core, 39 minutes on one thread of a loaded machine, after the operating-point starts were reordered (design notes, operating point). (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. Every open row stands in `signoff/pending`.
+The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at commit 3e2b595 on the extracted core, which took 82 minutes on 8 cores shared with other work and ended in SIGNOFF FAIL: the trim sweep ran past its 45-minute safety net at tt and lost its operating point at codes 7 and 6 at slow_cold and fast_hot, and the noise bench ran past its 10 minutes at fast_hot, so those rows gave no value. (i) `signoff sim signoff/foslogfilter.toml model --corner CORNER -j 1`, the model bench, at the working copy of commit a48c200 at tt and fast_hot and at commit a8a93e1 at slow_cold (design notes, model bench); the model's code equals the transistor search's at every corner. (g) `signoff sim signoff/foslogfilter.toml trim --corner fast_hot -j 1` at commit c178ef6, one chain of 32 codes in 55 minutes on one thread. (h) The same at slow_cold at commit 7271bea, two chains outward from code 16: code 28 was lost from every start after 97 minutes, so the run gave no value, and the figures over codes 0 to 27 are read back from its run folder with the sweep's own interpolation (design notes, operating point). (f) `signoff sim signoff/foslogfilter.toml trim --corner tt` at commit 69d6aa2 with the extracted core, 39 minutes on one thread of a loaded machine, after the operating-point starts were reordered (design notes, operating point). (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. Every open row stands in `signoff/pending`.
 
 ## Commands
 
