@@ -2045,7 +2045,8 @@ at every corner: code 15 at tt, 29 at slow_cold and 2 at fast_hot, and the
 transistors at that code gave trimmed_f3db_mhz = 4.627, 4.587 and 4.543 MHz
 (row trim_by_model, 4.37 to 4.83 MHz, met). The slow_cold run took 41 minutes
 on one thread, most of it in stage decks that lost their operating point from
-the first start and found it from the next.
+the first start and found it from the next. Signoff's safety net for the model bench is 130 minutes,
+three times that run.
 
 Attempt 3 did that, and the error at code 0 and 125 C at tt fell from 3.15% to
 0.35%. At fast_hot the model lies above the transistors in every case, by
