@@ -420,9 +420,10 @@ Operating point
 The whole filter has about 3,900 nodes and 1,500 npn13G2 units, and ngspice
 finds its operating point from its own guess at some temperatures, supplies
 and codes and not at others. Small changes of the netlist move the cases that
-fail. Every whole-filter run therefore ends after Newton, gmin stepping and
-source stepping (``optran 1 1 1 0 0 0``), so that a lost operating point fails
-its bench at once and leaves its ngspice log in the run folder. No search or
+fail. Every whole-filter run therefore ends after Newton and gmin stepping
+(``optran 1 1 0 0 0 0``; until commit 5e86ded source stepping as well), so that
+a lost operating point fails its bench at once and leaves its ngspice log in
+the run folder. No search or
 sweep has a bound in seconds. Signoff's ``minutes`` stays as a safety net.
 
 Each command bench runs one operating point a deck. The temperature and supply
@@ -524,6 +525,74 @@ gmin and source stepping in 110 s); ``option itl1=1000``; ``gmin=1e-11
 gminsteps=20``; ``abstol=1e-10 vntol=1e-5``. ``option rshunt=1e12`` converged
 code 17 from two starts (18 s and 27 s) but not code 13 or code 18, and a shunt
 on every node changes the circuit, so it was not adopted either.
+
+The cause of the lost points at slow_cold was found at commit 5e86ded. The
+last Newton iterate of a lost point was NaN at every node, after ngspice's
+message that its temperature limiting function had received NaN. The NaN comes
+from the thermal node of the extracted loop units: a layout cannot carry
+``selft``, so the 128 units of each extracted core (640 in the filter) had the
+kit's default self-heating, where the schematic gives every unit selft = 0.
+Four decks that had been lost at slow_cold (code 28 from the settled end of a
+walk, from the committed nodeset and from the power-up; code 8 from its walk;
+code 7's walk, which could not even solve code 8's own state) were run again
+with selft = 0 on the extracted units and nothing else changed. All four
+converged, in 6 to 26 s, and code 28 from its walk by Newton alone in 3.8 s.
+With the extraction as it was, all four were lost again after 63 to 145 s.
+``make extracted`` now writes the extracted core with selft = 0 on every unit
+(scripts/extracted_core.py, on the netlist of ``signoff extract``), and every
+configuration simulates it through the cell's ``extracted`` key. A unit at
+these currents heats by about 0.2 K (20 uW into the card's 11 kK/W at
+Nx = 1), so the shift of V_T is under 0.1%.
+
+Three changes to the starts came with it (measure/filter.py). A start at
+another code holds the DAC and loop nodes at that code's values while Newton
+looks for the new ones. The die is now walked from a converged code to the new
+one in a short transient instead. The pins hold the old code at the operating
+point, move to the new one over 20 ns through the 1 kohm drivers, and the die
+settles for 3 us. Its end state is the nodeset of the new operating point. At
+slow_cold the walk from code 16 to 17 took 11 s and left the DAC nodes within
+5 mV of the point that then converged in 4 s, where the direct start was lost
+after 1.5 to 2.5 minutes. With ``reltol = 1e-4`` in the walk, the transient's
+own operating point was lost at code 19 from the state that code had just
+reached, so the walk keeps the default. A start that holds the run's own code
+and condition writes its state and runs the caller's lines in the same run,
+which saves reading the netlist again. Source stepping is off
+(``optran 1 1 0 0 0 0``): in the fresh-clone CI run of commit 5e86ded it found
+no operating point in any of the 180 runs that tried it, and it took about
+half of each lost point's time (a lost point at code 17 at slow_cold: 45 s
+without it, 144 s with it).
+
+With these changes the sweep at slow_cold gave a value at every code, and no
+code needed a start after the walk. ``signoff sim signoff/foslogfilter.toml
+trim --corner slow_cold`` on the working tree after commit 5e86ded, two chains,
+took 6.8 minutes. It gave 2.4389 MHz at code 0, 3.5507 MHz at code 16 and
+4.5993 MHz at code 31: monotonic, largest step 2.903%, spans 31.31% down and
+29.53% up, so all four trim rows are met there. At tt the same tree gave
+3.2457, 4.7187 and 6.0786 MHz: monotonic, 2.862%, 31.22% down and 28.82% up.
+
+At fast_hot and 125 C the walk does not help. There every operating point
+needs gmin stepping, from ngspice's own guess and from the state of the code
+before alike. The last Newton iterate moves the nodes by 40 pV, so the
+failing test is a device's own convergence check, not a node. ``abstol`` of
+1e-11 and 1e-10, ``gmin`` of 1e-11 and 1e-10, ``pivrel = 1e-2`` and
+``itl1 = 400`` did not converge that deck by Newton. KLU refuses a nodeset
+("out of memory"), and from ngspice's own guess it still needs gmin stepping.
+A code there took about 3 minutes on a loaded machine, and two chains took
+70 minutes, so the sweep now runs four chains of eight codes.
+
+The stage decks of the model bench now solve their operating point twice
+instead of three times. I_A is read at the first point, before the feeds move
+(the second point moved it by 5 parts per million at slow_cold, -40 C,
+code 16). The trim_dac deck of the model bench lost four of its six codes at
+slow_cold and -40 C from ngspice's own guess once the core had selft = 0. From
+the committed starting point, renamed for the deck, it found all six in 7 s,
+within 6e-5 of the values that it had found by gmin stepping with
+self-heating on. The block decks now start from a state of the whole filter
+below 0 C, and from ngspice's own guess above it. At tt and 125 C a stage deck
+took 32 s from the whole filter's state and 11 s from its own guess, both by
+gmin stepping. ``signoff sim signoff/foslogfilter.toml model --corner
+slow_cold`` on the same tree took 25 minutes on one thread, against 63 in the
+CI run of commit 5e86ded: model_cutoff 0.58%, trim_by_model 4.587 MHz.
 
 The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
@@ -633,6 +702,9 @@ Design failures
    * - trimmed cutoff 3% to 5% low at slow_cold and 125 C with the 14.5% rhigh share
      - the whole filter on the extracted core falls faster with temperature than I_A / (n V_T)
      - rhigh share 30%
+   * - operating point lost at slow_cold from a state of the same code, and code 28 from every start
+     - NaN from the thermal node of the extracted units, which carry the kit's default self-heating because a layout has no selft
+     - ``make extracted`` puts the schematic's selft = 0 on every extracted unit; the die walks to a new code in a 3 us transient
    * - ngspice found one point for ``ac lin 2``
      - ngspice's lin sweep
      - the trim search sweeps three points, 1 kHz to 4.6 MHz
@@ -927,10 +999,12 @@ at commit cdf2656, and zero on the extracted core. The circuit is symmetric and
 capacitance cannot move a DC figure, so that offset follows the operating-point
 solution rather than the layout.
 
-The extracted units carry the kit's default self-heating (selft = 1), because
-a layout has no such parameter. Setting selft = 0 on them in the extracted
-netlist moved the taps figures at tt by less than 0.05%, and the taps bench
-at slow_cold (-40 C) converges with self-heating on (HPF corner 3.727 MHz).
+Magic's extraction gives the units the kit's default self-heating
+(selft = 1), because a layout has no such parameter. Setting selft = 0 on them
+in the extracted netlist moved the taps figures at tt by less than 0.05%. The
+whole filter now simulates the extracted core with selft = 0 on every unit, as
+the schematic has it, because the thermal nodes gave ngspice NaN at slow_cold
+(operating point).
 
 The layout fault (``tests/faults/dummy_column_wired.patch``) leaves the right
 dummy column out of the dummy test, which adds two units to each group, and

@@ -13,9 +13,11 @@ LPF = "v(lpp)-v(lpn)"
 HPF = "v(hpp)-v(hpn)"
 NODESET = re.compile(r'(?m)^\.include\s+"?benches/nodeset\.sp"?\s*$')
 
-# a failed operating point ends after newton, gmin and source stepping; the transient fallback is off
-# because on this netlist it runs for as long as the run is allowed
-QUICK_FAILURE = "optran 1 1 1 0 0 0"
+# a failed operating point ends after newton and gmin stepping. The transient fallback is off because on this
+# netlist it runs for as long as the run is allowed, and source stepping is off because it found no operating
+# point in any of the 180 runs that tried it in the fresh-clone CI run of commit 5e86ded, where it took about
+# half of each lost point's time (a lost point at slow_cold, code 17: 45 s without it, 144 s with it)
+QUICK_FAILURE = "optran 1 1 0 0 0 0"
 STEPS = 4
 
 
@@ -62,25 +64,48 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     """Runs the caller's lines on one code at the given temperature and supply, both set in the header, and
     returns ngspice's output and the state reached, from which a later run of the same die can start.
 
-    The starts are tried in turn: the generated nodeset of that condition, which holds the nominal die at code 16
-    and brings a mismatch sample there too within seconds, and the given state of the same die. Where neither
-    converges, the run walks to the new code, temperature and supply from that state in small steps, each starting
-    from the one before, because Newton converges from a near state where gmin and source stepping fail. ngspice's
-    own guess comes next, and the end of a supply ramp last. The start that found the given state, where it is one of these, goes first."""
+    The starts that hold this very condition and code go first: ngspice's own guess where the generated nodeset
+    of the condition says that it converges alone, the given state of the same die where it was reached at this
+    code, temperature and supply, and the generated nodeset, which holds code 16. A start at another code holds
+    the DAC and loop nodes at that code's values while Newton looks for this one's, and was lost at slow_cold for
+    most codes after a minute or more of gmin and source stepping; from there the die is walked to the new code
+    in a short transient (walk), and the operating point starts from where it settled. The starts at another
+    code or condition follow, then small steps of code, temperature and supply from the given state, ngspice's
+    own guess, and the end of a supply ramp last. The start that found the given state, where it is one of
+    these, goes first."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
     from .nodeset import converges_alone
 
-    starts = [path] if path.is_file() else []
-    if state is not None:
-        starts.append(state.nodeset)
+    same = state is not None and (state.temp, state.vdd) == (temp, vdd)
+    exact, other = [], []
     if converges_alone(path):
-        starts.insert(0, False)
-    if state is not None and state.start is not None and state.start in starts:
-        starts.remove(state.start)
-        starts.insert(0, state.start)
-    for index, start in enumerate(starts):
+        exact.append(False)
+    if same and state.code == code:
+        exact.append(state.nodeset)
+    if path.is_file():
+        (exact if code == trim.MIDSCALE else other).append(path)
+    if state is not None and not (same and state.code == code):
+        other.append(state.nodeset)
+    if state is not None and state.start is not None and state.start in exact:
+        exact.remove(state.start)
+        exact.insert(0, state.start)
+    for index, start in enumerate(exact):
+        # ngspice's own guess is lost at some codes, so it finds its point apart and a loss costs one stepping
+        found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start,
+                        together=start is not False)
+        if found is not None:
+            return found
+    base = (state.code, state.nodeset) if same else (trim.MIDSCALE, path) if path.is_file() else None
+    if base is not None and base[0] != code:
+        seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
+        if seed is not None:
+            found = attempt(title, lines, control, temp, vdd, code, f"{name}_walked", fixture_path, sources, seed,
+                            together=True)
+            if found is not None:
+                return found
+    for index, start in enumerate(other, len(exact)):
         found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start)
         if found is not None:
             return found
@@ -108,6 +133,46 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     return found
 
 
+# the walk: the pins hold the start's code for WALK_HOLD, move to the new code over WALK_EDGE through the tester's
+# 1 kohm driver, and the die settles until WALK_STOP. The slowest integrator at code 0 has a time constant of
+# about 50 ns, so 3 us is some 60 of them; the state at its end sat within 5 mV of the operating point then
+# found from it at slow_cold, code 16 to 17. reltol stays at its default: with 1e-4 the transient's own
+# operating point was lost at slow_cold, code 19, from the state that code had just reached
+WALK_HOLD = 100e-9
+WALK_EDGE = 20e-9
+WALK_STOP = 3e-6
+WALK_STEP = 20e-9
+
+
+def walk_control(start_code, code, vdd):
+    """Control lines that hold the start's code at the operating point and move the pins to the new code in the
+    transient."""
+    held = trim.levels_control(trim.pin_levels(start_code, vdd, start_code, vdd, 1.0))
+    moved = [f"alter @{pin}[pwl] = [ 0 {first:.6g} {WALK_HOLD:g} {first:.6g} {WALK_HOLD + WALK_EDGE:g} {last:.6g} ]"
+             for (pin, first), (_, last) in zip(trim.pin_levels(start_code, vdd, start_code, vdd, 1.0),
+                                                 trim.pin_levels(code, vdd, code, vdd, 1.0)) if first != last]
+    return [*held, *moved, "option method=gear",
+            f"tran {WALK_STEP:g} {WALK_STOP:g} {WALK_STOP - 2 * WALK_STEP:g} {WALK_STEP:g}"]
+
+
+def walk(title, start, start_code, code, temp, vdd, name, fixture_path=FIXTURE):
+    """The state that the die settles in after its pins move from a converged code to a new one, at one
+    temperature and supply, as a nodeset; None where the start's operating point or the transient is lost.
+    The inputs sit at their DC level, which every deck's sources share."""
+    from .nodeset import read_raw, write_nodeset
+
+    control = [*walk_control(start_code, code, vdd), "set filetype=ascii", f"write {name}.raw"]
+    seed = folder() / f"{name}.nodeset"
+    try:
+        if spice.run_or_lost(deck(title, control, AC_INPUT, fixture_path, start, temp, vdd), folder(), name) is None:
+            return None
+        write_nodeset(read_raw(folder() / f"{name}.raw", last=True), seed)
+    except spice.SimulationError:
+        # a transient that stops (timestep too small) leaves the other starts to try; its log stays
+        return None
+    return seed
+
+
 def power_up(title, levels, temp, vdd, name, fixture_path):
     """The state that the die reaches at the end of a supply ramp, as a nodeset: the last start, because the
     transient takes minutes where an operating point takes seconds. The inputs sit at their DC level, which
@@ -125,16 +190,37 @@ def power_up(title, levels, temp, vdd, name, fixture_path):
     return seed
 
 
-def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start):
-    """One start: ngspice's output and the state reached, or None where the operating point is lost. The operating
-    point is found in a run of its own, so that a lost one costs one round of stepping, and the caller's lines then
-    run from that state, which Newton converges from at once."""
+def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False):
+    """One start: ngspice's output and the state reached, or None where the operating point is lost.
+
+    Apart, the operating point is found in a run of its own, so that a lost one costs one round of stepping, and
+    the caller's lines then run from that state, which Newton converges from at once. Together, for a start that
+    holds this code and condition, the point is written and the caller's lines run in the same run, which saves
+    reading the netlist again; a lost point there costs its stepping twice, once more in the caller's analysis."""
     from .nodeset import read_raw, write_nodeset
 
-    found_lines = [*levels, "op", "set filetype=ascii", f"write {label}_op.raw"]
+    raw = folder() / f"{label}_op.raw"
+    raw.unlink(missing_ok=True)
+    found_lines = [*levels, "op", "set filetype=ascii", f"write {raw.name}"]
+    if together and control:
+        text = spice.run_or_lost(deck(title, [*found_lines, "set filetype=binary", *control], sources, fixture_path,
+                                      start, temp, vdd), folder(), label)
+        if not raw.is_file():
+            return None
+        point = read_raw(raw)
+        if not any(key.startswith("v(xdut.") for key in point):
+            return (text, None) if text is not None else None
+        reached = folder() / f"{label}.nodeset"
+        write_nodeset(point, reached)
+        if text is not None:
+            return text, State(temp, vdd, code, reached, start)
+        # the point was found and the caller's analysis lost it: once more from the reached state
+        text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, reached, temp, vdd), folder(),
+                                 f"{label}_again")
+        return (text, State(temp, vdd, code, reached, start)) if text is not None else None
     if spice.run_or_lost(deck(title, found_lines, sources, fixture_path, start, temp, vdd), folder(), f"{label}_op") is None:
         return None
-    point = read_raw(folder() / f"{label}_op.raw")
+    point = read_raw(raw)
     if not control:
         reached = folder() / f"{label}.nodeset"
         write_nodeset(point, reached)

@@ -121,7 +121,8 @@ def dac_deck(temp, vdd):
     """ptat_bias and trim_dac into the five integrators' cores and diodes, as benches/trim_dac.sp loads them, with
     I_A of each stage at code 0 and at each single bit, one operating point after another. The
     stage deck does not read the bits, because at slow_cold, -40 C and 3.0 V its operating point at codes 1, 2
-    and 4 was lost from every start, where this deck finds every code from ngspice's own guess."""
+    and 4 was lost from every start, where this deck finds every code (from the committed starting point at
+    -40 C, see start_options)."""
     lines = dac_lines()
     for k in STAGES:
         # the integrator's input and output quiescent currents in the filter at tt and code 16
@@ -161,13 +162,13 @@ def stage_deck(temp, vdd, code):
     transfers = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     control = ["save all"]
 
-    # each feed follows its stage's I_A at this code, then the point is solved again
+    # each feed follows its stage's I_A at this code, and the ac run solves the point again with it. I_A is
+    # read before the feeds move: the second point moved it by 5 parts per million (slow_cold, -40 C, code 16)
     control += trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
-    control.append("op")
+    control += ["op", *(f'echo "stage_ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES)]
     for k in STAGES:
         control += [f"let feed = {INPUT_OVER_IA[k]} * via{k}p#branch + {NORTON_TOP_UP:g}",
                     f"alter i.xs{k}.iinp dc = $&feed", f"alter i.xs{k}.iinn dc = $&feed"]
-    control += ["op", *(f'echo "stage_ia{k}_code{code} = $&via{k}p#branch"' for k in STAGES)]
 
     # lin 3 puts the middle point on the code's cutoff
     control.append(f"ac lin 3 {LOW_HZ:g} {2 * cutoff_hz(code) - LOW_HZ:.9g}")
@@ -224,12 +225,22 @@ def complex_values(text, names, suffix=""):
                         for index in (0, 1)) for name in names}
 
 
+# below this temperature a block deck starts from a state of the whole filter, above it from ngspice's own guess
+COLD_START_C = 0
+
+
 def start_options(temp, vdd, reached=None):
-    """The starts that a stage deck tries in turn: the whole filter's reached state, ngspice's own guess, and the
-    committed starting point nearest the condition, each renamed for the deck. At slow_cold, 125 C and 3.0 V
-    code 0 found no operating point from the reached state and found it from ngspice's own guess in 62 s."""
-    options = [block_starts(temp, vdd, reached)] if reached else []
-    options.append([])
+    """The starts that a block deck tries in turn, each renamed for the deck: the whole filter's reached state
+    where there is one, ngspice's own guess, and the committed starting point nearest the condition. At -40 C
+    Newton converges at once from a state of the whole filter (a stage deck in 9 s at slow_cold, code 16, 3.0 V;
+    the trim_dac deck's six codes in 7 s from the committed point), where ngspice's own guess is lost after
+    100 s of stepping (the stage deck) or at four of the six codes (the trim_dac deck). At 27 and 125 C Newton
+    fails from such a state, and gmin stepping from it took 90 s against 30 s from ngspice's own guess (tt, 125 C,
+    code 16). So the cold runs try the whole filter's state first and the others ngspice's own guess first."""
+    options = [[]]
+    state = block_starts(temp, vdd, reached) if reached else block_starts(temp, vdd)
+    if state:
+        options.insert(0 if temp < COLD_START_C else 1, state)
     committed = block_starts(temp, vdd)
     if committed and committed not in options:
         options.append(committed)
@@ -371,7 +382,7 @@ def block_runs(vdd, reached):
     names = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
     for index, temp in enumerate(TEMPERATURES):
         label = f"{tag(temp)}_{vdd:g}v"
-        text = run_block(f"dac_{label}", dac_deck(temp, vdd), temp, vdd)
+        text = run_block(f"dac_{label}", dac_deck(temp, vdd), temp, vdd, start_options(temp, vdd))
         currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
         stages = {}
         for code in CODES:

@@ -16,8 +16,8 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.62 (e) | 4.03 to 4.66, seed 3 at code 31 short (e) | 4.36 to 5.08 (e) | pending |
-| trim_monotonic, trim_step | 1, at most 3% | 1, 2.87% (f) | no value: code 28 lost; 1, 2.90% over codes 0 to 27 (h) | 1, 2.82% (g) | pending at slow_cold |
-| trim_span_down, trim_span_up | at least 25% each | 31.3%, 28.7% (f) | no value: code 28 lost; 31.3% down (h) | 33.47%, 33.66% (g) | pending at slow_cold |
+| trim_monotonic, trim_step | 1, at most 3% | 1, 2.86% (h) | 1, 2.90% (h) | 1, 2.82% (h) | met |
+| trim_span_down, trim_span_up | at least 25% each | 31.2%, 28.8% (h) | 31.3%, 29.5% (h) | 33.46%, 33.63% (h) | met |
 | lpf_stopband at 18.4 MHz | at least 45 dB | 59.9 (a) | 68.2 (a) | 53.5 (a) | met |
 | hpf_stopband at 1.15 MHz | at least 45 dB | 60.0 (a) | 51.7 (a) | 68.1 (a) | met |
 | thd at 1 MHz, 200 mVpp | at most -46 dB | -36.2 (a), -36.9 (e) | -37.0 (a), -40.5 (e) | -33.4 (a), -33.9 (e) | pending |
@@ -31,7 +31,7 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.627, code 15 (i) | 4.587, code 29 (i) | 4.543, code 2 (i) | met |
 | core_unity_gain (integrator_core configuration) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at commit 3e2b595 on the extracted core, which took 82 minutes on 8 cores shared with other work and ended in SIGNOFF FAIL: the trim sweep ran past its 45-minute safety net at tt and lost its operating point at codes 7 and 6 at slow_cold and fast_hot, and the noise bench ran past its 10 minutes at fast_hot, so those rows gave no value. (i) `signoff sim signoff/foslogfilter.toml model --corner CORNER -j 1`, the model bench, at the working copy of commit a48c200 at tt and fast_hot and at commit a8a93e1 at slow_cold (design notes, model bench); the model's code equals the transistor search's at every corner. (g) `signoff sim signoff/foslogfilter.toml trim --corner fast_hot -j 1` at commit c178ef6, one chain of 32 codes in 55 minutes on one thread. (h) The same at slow_cold at commit 7271bea, two chains outward from code 16: code 28 was lost from every start after 97 minutes, so the run gave no value, and the figures over codes 0 to 27 are read back from its run folder with the sweep's own interpolation (design notes, operating point). (f) `signoff sim signoff/foslogfilter.toml trim --corner tt` at commit 69d6aa2 with the extracted core, 39 minutes on one thread of a loaded machine, after the operating-point starts were reordered (design notes, operating point). (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. Every open row stands in `signoff/pending`.
+The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at commit 3e2b595 on the extracted core, which took 82 minutes on 8 cores shared with other work and ended in SIGNOFF FAIL: the trim sweep ran past its 45-minute safety net at tt and lost its operating point at codes 7 and 6 at slow_cold and fast_hot, and the noise bench ran past its 10 minutes at fast_hot, so those rows gave no value. (i) `signoff sim signoff/foslogfilter.toml model --corner CORNER -j 1`, the model bench, at the working copy of commit a48c200 at tt and fast_hot and at commit a8a93e1 at slow_cold (design notes, model bench); the model's code equals the transistor search's at every corner. (h) `signoff sim signoff/foslogfilter.toml trim --corner CORNER` on the working tree after commit 5e86ded, on the extracted core with the schematic's selft = 0 on its units and the walk between codes, two chains each: 6.8 minutes at slow_cold, about 25 at tt and 70 at fast_hot (design notes, operating point). (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. Every open row stands in `signoff/pending`.
 
 ## Commands
 
@@ -41,7 +41,7 @@ The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at 
 | `make test` | what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make plots` | the datasheet's curves: fresh `signoff sim` runs of the response, trimmed, distortion and noise benches at two ngspice processes at a time into `build/plots`, drawn into `doc/plots/` (about 70 CPU minutes) |
 
-`make nodeset` rewrites the generated starting points of the whole filter's operating point (benches/nodeset/) after a change to the circuit. `make gds` draws the integrator core, which `make test` and `make signoff` do first, and `make png` renders its picture. `make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner. `make model` builds the real-number model's testbenches in Icarus (build/model/), and `make model-fit PARAMS=path` fits the model's LPF and HPF to the fifth-order Butterworth at codes 0, 16 and 31 and -40, 27 and 125 C from a parameter file of the model bench.
+`make nodeset` rewrites the generated starting points of the whole filter's operating point (benches/nodeset/) after a change to the circuit. `make gds` draws the integrator core and `make extracted` writes its extracted netlist with the schematic's selft = 0 on every unit (`signoff extract` and scripts/extracted_core.py), which `make test` and `make signoff` do first, and `make png` renders its picture. `make blocks` runs the block testbenches (benches/blocks.toml) at the typical corner, and `make sweeps` runs the 32-code trim sweep at every corner. `make model` builds the real-number model's testbenches in Icarus (build/model/), and `make model-fit PARAMS=path` fits the model's LPF and HPF to the fifth-order Butterworth at codes 0, 16 and 31 and -40, 27 and 125 C from a parameter file of the model bench.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog (iverilog and vvp), Python 3 and pytest (`.ci/run` installs pytest). `make plots` also needs matplotlib (`pip install matplotlib`). The layout needs KLayout and a Python with its `klayout` module (`PYTHON_EXE`, by default /opt/eda/bin/python3). The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, with its reason.
 
@@ -68,7 +68,7 @@ model/foslogfilter.sv is a real-number SystemVerilog model of the five states, w
 
 ## Layout
 
-`integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummy cells (the kit cell without emitter window, heat marker and contacts), with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, and `signoff/integrator_core.toml` signs the block off on its own.
+`integrator_core` is the one drawn block: the common-centroid array of the 128 loop units (Q1 and Q2 of both halves, 32 unit npn13G2 each) inside a ring of 52 dummy cells (the kit cell without emitter window, heat marker and contacts), with its two 5 pF capacitors split into four cap_cmim units a side over the array. `make gds` writes `build/gds/integrator_core.gds` and `make png` renders `doc/integrator_core.png`. Every whole-filter row simulates the core as Magic extracts it from that GDS, with the schematic's selft = 0 put on each unit by `make extracted`, because a layout cannot carry that parameter and the kit's default self-heating gave ngspice NaN at slow_cold (design notes, operating point). `signoff/integrator_core.toml` signs the block off on its own.
 
 | Figure | Value |
 |---|---|
