@@ -25,7 +25,7 @@ gds:
 
 # the drawn core as every whole-filter run simulates it: Magic's netlist with the schematic's selft=0 on its units
 extracted: gds
-	signoff extract $(CONFIG) integrator_core
+	signoff extract layout/extract.toml integrator_core
 	$(PYTHON) scripts/extracted_core.py build/extracted/integrator_core.spice build/extracted/integrator_core_selft0.spice
 
 png: gds
