@@ -594,6 +594,61 @@ gmin stepping. ``signoff sim signoff/foslogfilter.toml model --corner
 slow_cold`` on the same tree took 25 minutes on one thread, against 63 in the
 CI run of commit 5e86ded: model_cutoff 0.58%, trim_by_model 4.587 MHz.
 
+A fresh-clone CI run of commit 4b70b5f took 106 minutes on this machine, and
+on a second machine did not finish within its 7200 s (the spec check alone took
+5883 s there). Its jobs added up to 29,800 s of ngspice time on eight cores.
+Three changes cut that time:
+
+- The walk goes first wherever the die has a state at the same condition and
+  another code (measure/filter.py, run_at). In the trimmed runs of that CI at
+  tt and fast_hot, 27 C, ngspice's own guess at a new code took 10 to 49 s,
+  with gmin stepping in every run, and it was lost in about half of them. The
+  walk and the run from its end took 15 s without stepping. In the trim sweep
+  at fast_hot, 125 C, each code lost its own guess after about 55 s before the
+  walk. The order of the other starts is unchanged, and tests/test_filter.py
+  checks the order with stand-ins for the walk and the attempt.
+- The model bench runs its decks on three workers, one ngspice thread each:
+  the whole filter at 125 C, the tester's search and then the 27 C chain, and
+  the chain at -40 C first, then the block sets of each temperature and
+  supply. A cold block set waits for the -40 C chain, whose states start it.
+  ``signoff sim signoff/foslogfilter.toml model --corner tt`` on the working
+  tree after commit 4b70b5f took 8.7 minutes, against 22 minutes in that CI
+  run: model_cutoff 0.4853%, trim_by_model 4.627 MHz, the model's code 15 and
+  the transistors' code 15. The model fault runs this bench at all three
+  corners, with the machine almost to itself.
+- The nodesets of slow_cold were rewritten (``make nodeset`` for slow_cold),
+  because they dated from the extraction that still had self-heating.
+
+That CI run failed nodeset_agreement at slow_cold with 1161 uV against
+1000 uV, and the rewritten nodesets gave 1156 uV. The difference sat at
+27 C and 3.3 V in pickoff 5 and the LPF node. ngspice's own guess stopped
+with the two halves of pickoff 5 2.2 mV apart, though that circuit is
+symmetric and has no mismatch here. The run from the committed nodeset had
+them within 1 uV. Newton stops once no node moves by more than reltol of its
+value, which is 2.6 mV at 2.6 V with the default 1e-3, so the row measured
+where Newton stopped. With reltol = 1e-4 or 1e-5, ngspice's own guess found no
+operating point at all. Newton at reltol 1e-5, started from each converged
+point, put both on the same state (0.0 uV apart), and the committed start
+moved by 6 uV. The nodeset bench now refines both states that way before it
+compares them (measure/nodeset.py, refined). A lost refinement fails the
+bench. After the change the row gave 0.051 uV at slow_cold and 1.1 uV at
+fast_hot (signoff sim of the nodeset bench, working tree after commit
+4b70b5f). signoff reads a figure that far under its limit as a possible unit
+slip, so the bench names shift_max_uv in ``as_printed``.
+
+The Newton failure at fast_hot and 125 C was looked at once more, on the
+deck of code 0 in the trim sweep of that CI run. The direct Newton run fails
+after 18 s, and dynamic gmin stepping then converges in 19 s. With gmin
+stepping off, the last iterate marks only the LPF pins, the output mirror's
+cascode substrate nodes and the reference source's current as moving, because
+the pins are no kept node of the nodeset. With the pins added, no node or
+branch is marked, yet Newton still does not converge. So a device's own check
+fails, and ``set ngdebug`` does not name the device. With every one of the
+4,086 circuit nodes of the converged state as a nodeset, the run took
+4.7 minutes against 37 s. ``rshunt`` of 1e12 and 1e9 ohm failed the same
+way, and so did temperatures of 75, 100 and 124.9 C from the same nodeset. The
+device was not found, so the starts stay as they are.
+
 The nodeset bench finds every state without a nodeset
 where it can, then from an earlier nodeset of the same condition or of another
 corner, then by four steps of temperature and supply from a condition already
@@ -705,6 +760,9 @@ Design failures
    * - operating point lost at slow_cold from a state of the same code, and code 28 from every start
      - NaN from the thermal node of the extracted units, which carry the kit's default self-heating because a layout has no selft
      - ``make extracted`` puts the schematic's selft = 0 on every extracted unit; the die walks to a new code in a 3 us transient
+   * - nodeset_agreement 1161 uV at slow_cold in CI, against 1000 uV
+     - ngspice's own guess stops within its reltol of 1e-3, with the halves of pickoff 5 2.2 mV apart
+     - both states refined by Newton at reltol 1e-5 before they are compared; slow_cold nodesets rewritten after selft = 0
    * - ngspice found one point for ``ac lin 2``
      - ngspice's lin sweep
      - the trim search sweeps three points, 1 kHz to 4.6 MHz

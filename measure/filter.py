@@ -64,15 +64,20 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     """Runs the caller's lines on one code at the given temperature and supply, both set in the header, and
     returns ngspice's output and the state reached, from which a later run of the same die can start.
 
-    The starts that hold this very condition and code go first: ngspice's own guess where the generated nodeset
-    of the condition says that it converges alone, the given state of the same die where it was reached at this
-    code, temperature and supply, and the generated nodeset, which holds code 16. A start at another code holds
-    the DAC and loop nodes at that code's values while Newton looks for this one's, and was lost at slow_cold for
-    most codes after a minute or more of gmin and source stepping; from there the die is walked to the new code
-    in a short transient (walk), and the operating point starts from where it settled. The starts at another
-    code or condition follow, then small steps of code, temperature and supply from the given state, ngspice's
-    own guess, and the end of a supply ramp last. The start that found the given state, where it is one of
-    these, goes first."""
+    Where the given state holds this condition at another code, the die is walked from it to this code in a short
+    transient (walk) first, and the operating point starts from where it settled: in the trimmed runs of the last
+    CI at tt and fast_hot, 27 C, ngspice's own guess at a new code took 10 to 49 s, with gmin stepping in every
+    run and lost in about half of them, where the walk and the run from its end took 15 s without stepping. A
+    start at another code holds the DAC and loop nodes at that code's values while Newton looks for this one's,
+    and was lost at slow_cold for most codes. The starts that hold this very condition and code follow: ngspice's
+    own guess where the generated nodeset of the condition says that it converges alone, the given state of the
+    same die where it was reached at this code, temperature and supply, and the generated nodeset, which holds
+    code 16. Without a state of the same die here, the walk starts from that nodeset and comes after them: at
+    fast_hot and 125 C ngspice's own guess found the response's point in 15 s, where the walk from the nominal
+    die's nodeset and the run from its end took 143 s, both by gmin stepping. The starts at another code or
+    condition follow, then small steps of code, temperature and supply from the given state, ngspice's own guess,
+    and the end of a supply ramp last. The start that found the given state, where it is one of these, goes
+    first among them."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
@@ -91,20 +96,22 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     if state is not None and state.start is not None and state.start in exact:
         exact.remove(state.start)
         exact.insert(0, state.start)
-    for index, start in enumerate(exact):
-        # ngspice's own guess is lost at some codes, so it finds its point apart and a loss costs one stepping
-        found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start,
-                        together=start is not False)
+    base = (state.code, state.nodeset) if same else (trim.MIDSCALE, path) if path.is_file() else None
+    walked = False
+    for index, start in [(None, None)] * (same and state.code != code) + list(enumerate(exact)) + [(None, None)]:
+        if index is not None:
+            # ngspice's own guess is lost at some codes, so it finds its point apart and a loss costs one stepping
+            found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources,
+                            start, together=start is not False)
+        elif base is not None and base[0] != code and not walked:
+            walked = True
+            seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
+            found = None if seed is None else attempt(title, lines, control, temp, vdd, code, f"{name}_walked",
+                                                      fixture_path, sources, seed, together=True)
+        else:
+            found = None
         if found is not None:
             return found
-    base = (state.code, state.nodeset) if same else (trim.MIDSCALE, path) if path.is_file() else None
-    if base is not None and base[0] != code:
-        seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
-        if seed is not None:
-            found = attempt(title, lines, control, temp, vdd, code, f"{name}_walked", fixture_path, sources, seed,
-                            together=True)
-            if found is not None:
-                return found
     for index, start in enumerate(other, len(exact)):
         found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start)
         if found is not None:

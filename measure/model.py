@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import re
@@ -375,23 +376,28 @@ def parameter_set(currents, stages, inputs, index, temp):
     return values
 
 
-def block_runs(vdd, reached):
-    """Every temperature set of the model at one supply, from block runs alone; reached maps (code, temp, vdd) to
+def block_set(index, temp, vdd, reached):
+    """The model's terms at one temperature and supply, from block runs alone; reached maps (code, temp, vdd) to
     the state file of a whole-filter run, a start only."""
-    values = {}
     names = [f"{kind}{k}" for k in STAGES for kind in ("int", "next", "feedback")] + ["mirror"]
+    label = f"{tag(temp)}_{vdd:g}v"
+    text = run_block(f"dac_{label}", dac_deck(temp, vdd), temp, vdd, start_options(temp, vdd))
+    currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
+    stages = {}
+    for code in CODES:
+        options = start_options(temp, vdd, reached.get((code, temp, vdd)))
+        text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, options)
+        currents.update(spice.values(text, [f"stage_ia{k}_code{code}" for k in STAGES]))
+        stages[code] = complex_values(text, names, f"_code{code}")
+    inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
+    return parameter_set(currents, stages, inputs, index, temp)
+
+
+def block_runs(vdd, reached):
+    """Every temperature set of the model at one supply, one after the other."""
+    values = {}
     for index, temp in enumerate(TEMPERATURES):
-        label = f"{tag(temp)}_{vdd:g}v"
-        text = run_block(f"dac_{label}", dac_deck(temp, vdd), temp, vdd, start_options(temp, vdd))
-        currents = spice.values(text, [f"ia{k}_code{code}" for k in STAGES for code in DAC_CODES])
-        stages = {}
-        for code in CODES:
-            options = start_options(temp, vdd, reached.get((code, temp, vdd)))
-            text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, options)
-            currents.update(spice.values(text, [f"stage_ia{k}_code{code}" for k in STAGES]))
-            stages[code] = complex_values(text, names, f"_code{code}")
-        inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
-        values.update(parameter_set(currents, stages, inputs, index, temp))
+        values.update(block_set(index, temp, vdd, reached))
     return values
 
 
@@ -456,26 +462,61 @@ def worst_error(cases):
     return abs(errors[worst]), worst, errors
 
 
+# ngspice runs at once in one model bench, each on one thread: the whole filter at 125 C is the longest chain
+# (14 of the 35 minutes that the bench took at fast_hot when it ran one deck at a time), and the rest shares two
+# more workers; the fault runs of this bench have the machine almost to themselves
+WORKERS = 3
+
+
+def filter_chain(temp, vdd, state=None):
+    """The whole filter's -3 dB point at codes 16, 0 and 31 at one temperature, each code walked from the state of
+    the one before; the first starts from the given state, else from the committed starting point."""
+    found, reached = {}, {}
+    for code in (16, 0, 31):
+        found[(code, temp)], state = transistor_f3db(temp, vdd, code, state)
+        reached[(code, temp, vdd)] = state.nodeset if state is not None else None
+    return found, reached
+
+
+def search_and_chain(vdd):
+    """The tester's search on the transistors at 27 C and 3.3 V, then the 27 C chain at the corner's supply from
+    its state, because the committed starting points hold 27 C at 3.3 V only."""
+    code, state = tester_search()
+    found, reached = filter_chain(27, vdd, state)
+    return code, state, found, reached
+
+
 def main():
     vdd, _ = filter.corner()
     folder = filter.folder()
     build_model(folder)
-
-    # the whole filter first, so that its states can start the block runs
-    transistor_code, state = tester_search()
-    transistors, reached = {}, {}
-    for temp in (27, -40, 125):
-        for code in (16, 0, 31):
-            transistors[(code, temp)], state = transistor_f3db(temp, vdd, code, state)
-            reached[(code, temp, vdd)] = state.nodeset if state is not None else None
-
     supplies = [vdd] if math.isclose(vdd, trim.SEARCH_VDD) else [vdd, trim.SEARCH_VDD]
-    params = {}
-    for supply in supplies:
-        params[supply] = write_parameters(folder / f"params_{supply:g}v.txt", block_runs(supply, reached), supply)
+
+    # each job waits only on jobs submitted before it, which have started, so no worker waits on a queued job
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        hot = pool.submit(filter_chain, 125, vdd)
+        warm = pool.submit(search_and_chain, vdd)
+        cold = pool.submit(filter_chain, -40, vdd)
+
+        def blocks(index, temp, supply):
+            # a cold block deck starts from the whole filter's state there (start_options)
+            reached = cold.result()[1] if temp < COLD_START_C and math.isclose(supply, vdd) else {}
+            return block_set(index, temp, supply, reached)
+
+        sets = {(supply, temp): pool.submit(blocks, index, temp, supply)
+                for supply in supplies for index, temp in enumerate(TEMPERATURES)}
+        transistor_code, search_state, transistors, _ = warm.result()
+        transistors.update(cold.result()[0])
+        transistors.update(hot.result()[0])
+        params = {}
+        for supply in supplies:
+            values = {}
+            for temp in TEMPERATURES:
+                values.update(sets[(supply, temp)].result())
+            params[supply] = write_parameters(folder / f"params_{supply:g}v.txt", values, supply)
 
     cases = {}
-    for (code, temp), transistor in transistors.items():
+    for (code, temp), transistor in sorted(transistors.items(), key=lambda item: (TEMPERATURES.index(item[0][1]), item[0][0])):
         model = run_model(folder, "f3db", params[vdd], ["lpf_f3db_hz"], code=code, temp=temp)["lpf_f3db_hz"]
         cases[(code, temp)] = (model, transistor)
         print(f"f3db_model_code{code}_{tag(temp)}_mhz = {model / 1e6:.5f}")
@@ -485,9 +526,9 @@ def main():
     print(f"cutoff_worst_code = {code}")
     print(f"cutoff_worst_temp_c = {temp:g}")
 
-    # the tester's search on the model, and its code on the transistors
+    # the tester's search on the model, and its code on the transistors, walked from the search's own state
     model_code = int(run_model(folder, "trim", params[trim.SEARCH_VDD], ["code"], temp=trim.SEARCH_TEMP)["code"])
-    trimmed, state = transistor_f3db(trim.SEARCH_TEMP, trim.SEARCH_VDD, model_code, state, trim.TARGET_DB)
+    trimmed, _ = transistor_f3db(trim.SEARCH_TEMP, trim.SEARCH_VDD, model_code, search_state, trim.TARGET_DB)
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
     print(f"trimmed_f3db_mhz = {trimmed / 1e6:.5f}")

@@ -97,6 +97,24 @@ def largest_shift(first, second):
     return max(abs(first[node] - second[node]) for node in shared)
 
 
+# ngspice stops Newton once no node moves by more than reltol of its value, 2.6 mV at 2.6 V with the default
+# 1e-3. At slow_cold, 27 C and 3.3 V its own guess stopped with the two halves of pickoff 5, a symmetric circuit
+# without mismatch, 2.2 mV apart, where the run from the committed nodeset had them within 1 uV; Newton from each
+# point at 1e-5 put both on the same state (0.0 uV apart). The two states are compared after that refinement, so
+# that the row measures where the runs go and not where Newton stopped; a lost refinement fails the bench
+REFINE_RELTOL = 1e-5
+
+
+def refined(name, point, temp, vdd):
+    """The operating point that Newton reaches at REFINE_RELTOL from a converged one, started from its nodes."""
+    start = filter.folder() / f"{name}.nodeset"
+    write_nodeset(point, start)
+    found = operating_point(name, temp, vdd, start, [f"option reltol={REFINE_RELTOL:g}"])
+    if found is None:
+        raise spice.SimulationError(f"{name}: Newton at reltol {REFINE_RELTOL:g} lost the converged state")
+    return found
+
+
 def conditions(corner_name, vdd, temp):
     """The temperatures and supplies at which the benches of one corner find an operating point: the tester's
     27 C and 3.3 V, the corner's own, and both ends of the temperature range at the corner's supply."""
@@ -108,10 +126,11 @@ def conditions(corner_name, vdd, temp):
     return unique
 
 
-def operating_point(name, temp, vdd, nodeset):
-    """One operating point at one temperature and supply, or None where ngspice finds none."""
+def operating_point(name, temp, vdd, nodeset, options=()):
+    """One operating point at one temperature and supply, or None where ngspice finds none; options are
+    .control lines ahead of the op."""
     probes = " ".join([INJECTOR, CORE, *loop_units()])
-    control = [f"save all {probes}", "op", "set filetype=ascii", f"write {name}.raw"]
+    control = [f"save all {probes}", *options, "op", "set filetype=ascii", f"write {name}.raw"]
     deck = filter.deck(f"operating point, {name}", control, nodeset=nodeset, temp=temp, vdd=vdd)
     if spice.run_or_lost(deck, filter.folder(), name) is None:
         return None
@@ -210,7 +229,8 @@ def main(mode="check"):
             if point is None and converges_alone(committed):
                 point = fresh
             elif point is not None and fresh is not None:
-                shifts.append(largest_shift(node_voltages(fresh), node_voltages(point)))
+                shifts.append(largest_shift(node_voltages(refined(f"{name}_fresh_refined", fresh, *condition)),
+                                            node_voltages(refined(f"{name}_started_refined", point, *condition))))
             if point is None:
                 raise spice.SimulationError(f"{name}: no operating point from the committed nodeset or from ngspice's own guess")
         if reason := refusal(point):

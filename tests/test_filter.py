@@ -49,3 +49,54 @@ def test_attempt_gives_the_output_and_the_state_reached(corner, together):
 def test_attempt_of_a_lost_point_gives_none(corner, together):
     assert filter.attempt("t", [], ["op", 'echo "level = $&v(xdut.level)"'], 27, 3.3, 16, "a", CASES / "lost_fixture.sp",
                           filter.AC_INPUT, False, together) is None
+
+
+def recorded_starts(monkeypatch, walked):
+    """run_at with walk and attempt standing in: the order in which it tries its starts."""
+    tried = []
+
+    def walk(title, start, start_code, code, temp, vdd, name, fixture_path=filter.FIXTURE):
+        tried.append(("walk", start_code, code))
+        return "seed" if walked else None
+
+    def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False):
+        tried.append(("attempt", label))
+        return ("text", filter.State(temp, vdd, code, "reached", start)) if start == "seed" or label.endswith("start1") else None
+
+    monkeypatch.setattr(filter, "walk", walk)
+    monkeypatch.setattr(filter, "attempt", attempt)
+    monkeypatch.setattr("measure.nodeset.converges_alone", lambda path: True)
+    return tried
+
+
+def test_run_at_walks_first_from_a_state_at_another_code(corner, monkeypatch):
+    tried = recorded_starts(monkeypatch, walked=True)
+    state = filter.State(27, 3.3, 16, "state16", False)
+    found = filter.run_at("t", [], 27, 3.3, 8, "search_code8", WALK, state=state)
+    assert tried == [("walk", 16, 8), ("attempt", "search_code8_walked")]
+    assert found[1].code == 8
+
+
+def test_run_at_tries_the_other_starts_where_the_walk_is_lost(corner, monkeypatch):
+    tried = recorded_starts(monkeypatch, walked=False)
+    state = filter.State(27, 3.3, 16, "state16", False)
+    filter.run_at("t", [], 27, 3.3, 8, "search_code8", WALK, state=state)
+    assert tried[0] == ("walk", 16, 8)
+    assert tried[1] == ("attempt", "search_code8_start0")
+
+
+def test_run_at_starts_at_the_same_code_without_a_walk(corner, monkeypatch):
+    tried = recorded_starts(monkeypatch, walked=True)
+    state = filter.State(27, 3.3, 8, "state8", False)
+    filter.run_at("t", [], 27, 3.3, 8, "search_code8", WALK, state=state)
+    assert tried[0] == ("attempt", "search_code8_start0")
+    assert all(step[0] != "walk" for step in tried)
+
+
+def test_run_at_walks_from_the_nominal_nodeset_only_after_the_starts_that_hold_the_code(corner, monkeypatch):
+    tried = recorded_starts(monkeypatch, walked=True)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    state = filter.State(27, 3.3, 16, "state16", False)
+    filter.run_at("t", [], 125, 3.3, 8, "response", WALK, state=state)
+    assert tried[0] == ("attempt", "response_start0")
+    assert ("walk", 16, 8) in tried[1:]
