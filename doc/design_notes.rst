@@ -605,8 +605,13 @@ Three changes cut that time:
   with gmin stepping in every run, and it was lost in about half of them. The
   walk and the run from its end took 15 s without stepping. In the trim sweep
   at fast_hot, 125 C, each code lost its own guess after about 55 s before the
-  walk. The order of the other starts is unchanged, and tests/test_filter.py
-  checks the order with stand-ins for the walk and the attempt.
+  walk. Where the only state to walk from is the nominal die's nodeset at
+  code 16, the walk still comes after ngspice's own guess: in a trial with it
+  first (``signoff sim signoff/foslogfilter.toml trimmed --corner fast_hot``),
+  the response at 125 C took 143 s by walking, both runs by gmin stepping,
+  where the own guess had found it in 28 s in that CI run. The order of the
+  other starts is unchanged, and tests/test_filter.py checks the order with
+  stand-ins for the walk and the attempt.
 - The model bench runs its decks on three workers, one ngspice thread each:
   the whole filter at 125 C, the tester's search and then the 27 C chain, and
   the chain at -40 C first, then the block sets of each temperature and
