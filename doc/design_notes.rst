@@ -641,6 +641,43 @@ fast_hot (signoff sim of the nodeset bench, working tree after commit
 4b70b5f). signoff reads a figure that far under its limit as a possible unit
 slip, so the bench names shift_max_uv in ``as_printed``.
 
+The fresh-clone CI run of commit 1bc95a0 on this machine ended in SIGNOFF
+OPEN for foslogfilter, with only the three pending rows failing, and in
+SIGNOFF PASS for integrator_core. It took 92 minutes (spec 4504 s, faults
+903 s against 1842 s before), and some trial runs shared the machine with it.
+nodeset_agreement gave 0.051 to 1.1 uV, model_cutoff 1.988% at fast_hot and
+trim_by_model 4.542 to 4.627 MHz. The spec check ended with the trim sweep at
+fast_hot, the last of its four chains some 50 minutes after it started. The
+trimmed runs were no longer the longest part. Four more changes followed:
+
+- The run from a walk's settled state runs the caller's lines alone, and that
+  state stands as the state reached (measure/filter.py, attempt). Writing the
+  operating point first solved it once more, and at fast_hot and 125 C that
+  was one more round of gmin stepping on every code of the trim sweep. Two
+  fast_hot dies at 125 C gave the same cutoffs to the last digit printed,
+  4.42743 and 4.97604 MHz.
+- The trim sweep runs eight chains of four codes. At fast_hot it took
+  14.4 minutes (76 CPU minutes) beside the model bench of that corner, and
+  gave the same trim rows as the CI run: monotonic, spans 33.46% down and
+  33.63% up.
+- In the model bench, codes 0 and 31 of each temperature are walked from the
+  state of code 16 side by side, on four workers. Before, code 31 walked from
+  code 0. ``signoff sim signoff/foslogfilter.toml model --corner fast_hot``
+  took 15.3 minutes while the trim sweep of that corner ran beside it. Every
+  cutoff agreed with the CI run to the last digit printed but one (7.97364
+  against 7.97381 MHz at code 31, -40 C): model_cutoff 1.988%, trim_by_model
+  4.542 MHz at the code that the transistor search finds, code 2.
+- A run with no state of the same die tries the generated nodeset of code 16
+  before ngspice's own guess. In the trimmed runs of that CI, the search's
+  first point at 27 C took 32 to 51 s from ngspice's own guess at tt and
+  slow_cold, by gmin stepping, and was lost for some seeds at fast_hot. From
+  the generated nodeset it took 8 to 9 s.
+
+model_cutoff at fast_hot sits 0.012 points under its limit. The worst case is
+code 31 at 125 C, where the model gives 8.558 MHz and the transistors
+8.391 MHz. It is met, but the model is not yet good to 2% with margin at the
+hot end.
+
 The Newton failure at fast_hot and 125 C was looked at once more, on the
 deck of code 0 in the trim sweep of that CI run. The direct Newton run fails
 after 18 s, and dynamic gmin stepping then converges in 19 s. With gmin

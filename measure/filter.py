@@ -69,15 +69,17 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
     CI at tt and fast_hot, 27 C, ngspice's own guess at a new code took 10 to 49 s, with gmin stepping in every
     run and lost in about half of them, where the walk and the run from its end took 15 s without stepping. A
     start at another code holds the DAC and loop nodes at that code's values while Newton looks for this one's,
-    and was lost at slow_cold for most codes. The starts that hold this very condition and code follow: ngspice's
-    own guess where the generated nodeset of the condition says that it converges alone, the given state of the
-    same die where it was reached at this code, temperature and supply, and the generated nodeset, which holds
-    code 16. Without a state of the same die here, the walk starts from that nodeset and comes after them: at
-    fast_hot and 125 C ngspice's own guess found the response's point in 15 s, where the walk from the nominal
-    die's nodeset and the run from its end took 143 s, both by gmin stepping. The starts at another code or
-    condition follow, then small steps of code, temperature and supply from the given state, ngspice's own guess,
-    and the end of a supply ramp last. The start that found the given state, where it is one of these, goes
-    first among them."""
+    and was lost at slow_cold for most codes. The starts that hold this very condition and code follow: the given
+    state of the same die where it was reached at this code, temperature and supply, the generated nodeset, which
+    holds code 16, and ngspice's own guess where the generated nodeset of the condition says that it converges
+    alone. In the trimmed runs of the CI run of commit 1bc95a0, the search's first point at 27 C took 32 to 51 s
+    from ngspice's own guess at tt and slow_cold, by gmin stepping, and it was lost for some seeds at fast_hot,
+    where the generated nodeset found it in 8 to 9 s. Without a state of the same die here, the walk starts from
+    that nodeset and comes after them: at fast_hot and 125 C ngspice's own guess found the response's point in
+    15 s, where the walk from the nominal die's nodeset and the run from its end took 143 s, both by gmin
+    stepping. The starts at another code or condition follow, then small steps of code, temperature and supply
+    from the given state, ngspice's own guess, and the end of a supply ramp last. The start that found the given
+    state, where it is one of these, goes first among them."""
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     path = nodeset_file(corner_name, temp, vdd)
     lines = trim.levels_control(trim.pin_levels(code, vdd, code, vdd, 1.0))
@@ -85,12 +87,12 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
 
     same = state is not None and (state.temp, state.vdd) == (temp, vdd)
     exact, other = [], []
-    if converges_alone(path):
-        exact.append(False)
     if same and state.code == code:
         exact.append(state.nodeset)
     if path.is_file():
         (exact if code == trim.MIDSCALE else other).append(path)
+    if converges_alone(path):
+        exact.append(False)
     if state is not None and not (same and state.code == code):
         other.append(state.nodeset)
     if state is not None and state.start is not None and state.start in exact:
@@ -107,7 +109,7 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
             walked = True
             seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
             found = None if seed is None else attempt(title, lines, control, temp, vdd, code, f"{name}_walked",
-                                                      fixture_path, sources, seed, together=True)
+                                                      fixture_path, sources, seed, together=True, settled=True)
         else:
             found = None
         if found is not None:
@@ -197,8 +199,13 @@ def power_up(title, levels, temp, vdd, name, fixture_path):
     return seed
 
 
-def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False):
+def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False,
+            settled=False):
     """One start: ngspice's output and the state reached, or None where the operating point is lost.
+
+    Settled, for the state that a walk settled in at this very code and condition, the caller's lines run alone
+    from it, and it stands as the state reached: writing the operating point first solved it once more, which
+    at fast_hot and 125 C cost one more round of gmin stepping on every code of the trim sweep.
 
     Apart, the operating point is found in a run of its own, so that a lost one costs one round of stepping, and
     the caller's lines then run from that state, which Newton converges from at once. Together, for a start that
@@ -206,6 +213,10 @@ def attempt(title, levels, control, temp, vdd, code, label, fixture_path, source
     reading the netlist again; a lost point there costs its stepping twice, once more in the caller's analysis."""
     from .nodeset import read_raw, write_nodeset
 
+    if settled and control:
+        text = spice.run_or_lost(deck(title, [*levels, *control], sources, fixture_path, start, temp, vdd), folder(),
+                                 label)
+        return None if text is None else (text, State(temp, vdd, code, start, start))
     raw = folder() / f"{label}_op.raw"
     raw.unlink(missing_ok=True)
     found_lines = [*levels, "op", "set filetype=ascii", f"write {raw.name}"]

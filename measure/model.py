@@ -462,19 +462,24 @@ def worst_error(cases):
     return abs(errors[worst]), worst, errors
 
 
-# ngspice runs at once in one model bench, each on one thread: the whole filter at 125 C is the longest chain
-# (14 of the 35 minutes that the bench took at fast_hot when it ran one deck at a time), and the rest shares two
-# more workers; the fault runs of this bench have the machine almost to themselves
-WORKERS = 3
+# ngspice runs in one model bench: four workers, and the codes 0 and 31 of a temperature side by side once
+# code 16 is found there. The whole filter at 125 C is the longest chain (14 of the 35 minutes that the bench took
+# at fast_hot when it ran one deck at a time), and the bench starts late in a sign-off run, because its rows come
+# late in the specification; the fault runs of this bench have the machine almost to themselves
+WORKERS = 4
 
 
 def filter_chain(temp, vdd, state=None):
-    """The whole filter's -3 dB point at codes 16, 0 and 31 at one temperature, each code walked from the state of
-    the one before; the first starts from the given state, else from the committed starting point."""
+    """The whole filter's -3 dB point at codes 16, 0 and 31 at one temperature. Code 16 starts from the given state,
+    else from the committed starting point, and codes 0 and 31 are walked from its state side by side."""
     found, reached = {}, {}
-    for code in (16, 0, 31):
-        found[(code, temp)], state = transistor_f3db(temp, vdd, code, state)
-        reached[(code, temp, vdd)] = state.nodeset if state is not None else None
+    found[(16, temp)], state = transistor_f3db(temp, vdd, 16, state)
+    reached[(16, temp, vdd)] = state.nodeset if state is not None else None
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ends = {code: pool.submit(transistor_f3db, temp, vdd, code, state) for code in (0, 31)}
+        for code, end in ends.items():
+            found[(code, temp)], reached_state = end.result()
+            reached[(code, temp, vdd)] = reached_state.nodeset if reached_state is not None else None
     return found, reached
 
 

@@ -7,11 +7,13 @@ from .trimmed import response
 # fast_hot, 27 C and 3.6 V has its -3 dB point just above 8 MHz, so the band ends at 12 MHz, in 100 kHz steps
 SWEEP = "ac lin 121 1k 12.001meg"
 
-# four chains of eight codes side by side, each passing its state from code to code, two outward from the
-# middle code and two from codes 24 and 7, which walk there from the committed state of code 16. At fast_hot and
-# 125 C every operating point needs gmin stepping, even from the state of the code before, and a code took about
-# 3 minutes there; two chains of sixteen took 70 minutes
-CHAINS = (range(trim.MIDSCALE, 24), range(24, trim.CODES), range(trim.MIDSCALE - 1, 7, -1), range(7, -1, -1))
+# eight chains of four codes side by side, each passing its state from code to code, one outward from the middle
+# code and the others from codes 20, 24, 28, 15, 11, 7 and 3, which walk there from the committed state of
+# code 16. At fast_hot and 125 C every operating point needs gmin stepping, even from the state of the code
+# before: two chains of sixteen took 70 minutes, and four chains of eight were the last bench of the CI run of
+# commit 1bc95a0 to finish, after some 50 minutes
+CHAINS = tuple(range(start, start + 4) for start in range(trim.MIDSCALE, trim.CODES, 4)) + \
+    tuple(range(start, start - 4, -1) for start in range(trim.MIDSCALE - 1, -1, -4))
 
 
 def chain(codes, fixture_path):

@@ -59,7 +59,8 @@ def recorded_starts(monkeypatch, walked):
         tried.append(("walk", start_code, code))
         return "seed" if walked else None
 
-    def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False):
+    def attempt(title, levels, control, temp, vdd, code, label, fixture_path, sources, start, together=False,
+                settled=False):
         tried.append(("attempt", label))
         return ("text", filter.State(temp, vdd, code, "reached", start)) if start == "seed" or label.endswith("start1") else None
 
@@ -100,3 +101,18 @@ def test_run_at_walks_from_the_nominal_nodeset_only_after_the_starts_that_hold_t
     filter.run_at("t", [], 125, 3.3, 8, "response", WALK, state=state)
     assert tried[0] == ("attempt", "response_start0")
     assert ("walk", 16, 8) in tried[1:]
+
+
+def test_attempt_from_a_settled_walk_runs_the_lines_alone_and_keeps_the_walk_state(corner):
+    seed = filter.walk("walk", False, 16, 17, 27, 3.3, "walk", WALK)
+    levels = filter.trim.levels_control(filter.trim.pin_levels(17, 3.3, 17, 3.3, 1.0))
+    text, state = filter.attempt("t", levels, ["op", 'echo "level = $&v(xdut.level)"'], 27, 3.3, 17, "s", WALK,
+                                 filter.AC_INPUT, seed, True, settled=True)
+    assert filter.spice.values(text, ["level"])["level"] == pytest.approx(53)
+    assert (state.code, state.nodeset, state.start) == (17, seed, seed)
+    assert not (corner / "s_op.raw").exists()
+
+
+def test_attempt_from_a_settled_walk_of_a_lost_point_gives_none(corner):
+    assert filter.attempt("t", [], ["op", 'echo "level = $&v(xdut.level)"'], 27, 3.3, 16, "s", CASES / "lost_fixture.sp",
+                          filter.AC_INPUT, False, True, settled=True) is None

@@ -58,3 +58,10 @@ def test_stopband_picks_the_passband_maximum():
     assert stopband.attenuations(rows) == pytest.approx((50.0, 22.0))
     rows[3], rows[2] = (30e6, -60.0, -1.0), (18.4e6, -50.0, 2.0)
     assert stopband.attenuations(rows)[1] == pytest.approx(22.0)
+
+
+def test_sweep_chains_hold_every_code_once_each_walking_from_its_first():
+    from measure import trim_sweep
+    codes = [code for chain in trim_sweep.CHAINS for code in chain]
+    assert sorted(codes) == list(range(32))
+    assert all(abs(chain[1] - chain[0]) == 1 for chain in trim_sweep.CHAINS)
