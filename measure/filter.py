@@ -99,21 +99,25 @@ def run_at(title, control, temp, vdd, code, name, fixture_path=FIXTURE, sources=
         exact.remove(state.start)
         exact.insert(0, state.start)
     base = (state.code, state.nodeset) if same else (trim.MIDSCALE, path) if path.is_file() else None
-    walked = False
-    for index, start in [(None, None)] * (same and state.code != code) + list(enumerate(exact)) + [(None, None)]:
-        if index is not None:
-            # ngspice's own guess is lost at some codes, so it finds its point apart and a loss costs one stepping
-            found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources,
-                            start, together=start is not False)
-        elif base is not None and base[0] != code and not walked:
-            walked = True
-            seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
-            found = None if seed is None else attempt(title, lines, control, temp, vdd, code, f"{name}_walked",
-                                                      fixture_path, sources, seed, together=True, settled=True)
-        else:
-            found = None
+
+    def from_walk():
+        if base is None or base[0] == code:
+            return None
+        seed = walk(title, base[1], base[0], code, temp, vdd, f"{name}_walk", fixture_path)
+        return None if seed is None else attempt(title, lines, control, temp, vdd, code, f"{name}_walked",
+                                                 fixture_path, sources, seed, together=True, settled=True)
+
+    walk_first = same and state.code != code
+    if walk_first and (found := from_walk()) is not None:
+        return found
+    for index, start in enumerate(exact):
+        # ngspice's own guess is lost at some codes, so it finds its point apart and a loss costs one stepping
+        found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start,
+                        together=start is not False)
         if found is not None:
             return found
+    if not walk_first and (found := from_walk()) is not None:
+        return found
     for index, start in enumerate(other, len(exact)):
         found = attempt(title, lines, control, temp, vdd, code, f"{name}_start{index}", fixture_path, sources, start)
         if found is not None:

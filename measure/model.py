@@ -393,14 +393,6 @@ def block_set(index, temp, vdd, reached):
     return parameter_set(currents, stages, inputs, index, temp)
 
 
-def block_runs(vdd, reached):
-    """Every temperature set of the model at one supply, one after the other."""
-    values = {}
-    for index, temp in enumerate(TEMPERATURES):
-        values.update(block_set(index, temp, vdd, reached))
-    return values
-
-
 def write_parameters(path, values, vdd):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     lines = [f"# written by measure.model from block runs at corner {corner} and {vdd:g} V; do not edit"]
