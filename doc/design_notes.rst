@@ -847,6 +847,89 @@ out of reach.
      - rhigh share 30%, so that the whole filter's fall at 125 C is taken up
      - tt met for all 8 seeds at both ends (4.43 to 4.62 MHz); slow_cold met but for seed 3 at the top code (4.03 and 4.06 MHz); fast_hot seed 2 at code 0 gives 5.08 MHz at -40 C and seed 3 4.36 MHz at 125 C, and five runs at 125 C lost the operating point in the response run (fresh-clone CI run at commit df89218, incomplete when recorded)
 
+Analysis of the trim range after the three attempts. The sign-off run of
+commit 5ea04c0 (fresh-clone CI, schematic with the extracted core) trimmed the
+8 seeds to codes 7 to 21 at tt, 20 to 31 at slow_cold and 0 to 7 at fast_hot.
+Seed 3 at slow_cold gives 4.029 MHz at -40 C on code 31, so it needs about
+code 40; seed 2 at fast_hot gives 5.078 MHz at -40 C on code 0, so it needs
+about code -3. The need is (36 + 40) / (36 - 3) = 2.3 against the law's
+67 / 36 = 1.86, and it is the product of two spreads:
+
+- Process. The kit's corner cards set rppd at 234 and 286 ohm/sq (10% either
+  way), rhigh at 1020 and 1700 ohm/sq (25% either way) and cap_cmim at 10%
+  either way. With the 30% rhigh share of the PTAT resistor, the resistor moves
+  by 1.34 between bcs and wcs and the product with the capacitor by 1.64, which
+  the mean codes of the three corners confirm (38.6, 50.3 and 63.6 units, the last held down by three seeds at code 31). An
+  rppd-only resistor would give 1.49, but the rhigh share is what holds the
+  trimmed cutoff over temperature (attempt 3).
+- Mismatch. At tt, 27 C, 3.3 V and code 16 the 8 seeds move the -3 dB point by
+  -12% to +17% of the die without mismatch (4.14 to 5.52 MHz against 4.72 MHz,
+  sigma 8.7%), where the first circuit's review measured sigma 5.3%. At
+  the corners the two extreme seeds span 1.43.
+
+The mismatch was split by running the same 8 seeds on copies of that run's
+netlist in which every device outside the named group carries mm_ok = 0, the
+kit's switch that turns an instance's mismatch off (resistor and capacitor
+mismatch left on everywhere; tt, 27 C, 3.3 V, code 16, the LPF -3 dB point from
+.ac on the filter fixture through measure.filter.run_at). The copies and the
+script that made them were throw-away files outside the project and are not
+kept. With 8 seeds a sigma is known to about 25%.
+
+.. list-table:: sigma of the untrimmed -3 dB point over 8 seeds, by group with mismatch on
+   :header-rows: 1
+
+   * - Group
+     - sigma
+     - range (MHz)
+   * - every device
+     - 8.7%
+     - 4.14 to 5.52
+   * - MOS only (by model section)
+     - 4.1%
+     - 4.42 to 5.03
+   * - npn13G2 only (by model section)
+     - 4.8%
+     - 4.41 to 5.17
+   * - resistors only; capacitors only
+     - 0.6%; 0.01%
+     - 4.64 to 4.73; 4.69
+   * - the five integrators (core and loop devices)
+     - 5.6%
+     - 4.18 to 4.84
+   * - integrator_core alone (Q1, Q2); integrator loop devices alone
+     - 3.8%; 3.3%
+     - 4.45 to 5.03; 4.49 to 4.89
+   * - integrator 1, 2, 3, 4, 5 alone
+     - 0.7%, 1.0%, 1.5%, 2.5%, 1.4%
+     - widest at stage 4: 4.45 to 4.78
+   * - the five pickoffs
+     - 3.6%
+     - 4.39 to 4.92
+   * - pickoff 1, 2, 3, 4, 5 alone
+     - 1.6%, 1.8%, 3.2%, 3.9%, 1.6%
+     - widest at stage 4: 4.38 to 4.92
+   * - ptat_bias; trim_dac
+     - 2.1%; 0.8%
+     - 4.54 to 4.81; 4.61 to 4.72
+
+The spread sits where the third signal-level attempt made the copies small:
+pickoff 3 (next copy 1/2), pickoff 4 (next copy 1/4 of a half-width unit, one
+4.5 um by 0.5 um finger) and integrator 4. The pickoff mirrors run at 0.15 V
+of overdrive on L = 0.5 um, and in strong inversion their current mismatch goes
+as 1 / L whatever the width. A what-if run on the same netlist copy with the
+pickoff mirror and copy devices at L = 1 um (widths kept) gave sigma 6.3% and
+4.47 to 5.50 MHz over the same seeds, but it moved the nominal cutoff from 4.72
+to 5.03 MHz and the peaking from 0.53 to 1.44 dB, because the mirror pole falls
+with the doubled gate area and the phase-lead replicas no longer match it. It
+was not kept.
+
+Closing the row therefore needs both spreads reduced: the mismatch to about
+sigma 5% (pickoff mirrors at a longer L with the phase-lead replicas retuned,
+and more units in integrator 4 and the core), and a temperature compensation
+that does not take rhigh's 25% sheet spread into the cutoff. Neither has been
+tried on the whole filter, so the row is not shown out of reach and stays
+pending with its best figure.
+
 
 **dynamic_range** (at least 60 dB)
 

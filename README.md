@@ -15,23 +15,23 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.62 (e) | 4.03 to 4.66, seed 3 at code 31 short (e) | 4.36 to 5.08 (e) | pending |
-| trim_monotonic, trim_step | 1, at most 3% | 1, 2.86% (h) | 1, 2.90% (h) | 1, 2.82% (h) | met |
-| trim_span_down, trim_span_up | at least 25% each | 31.2%, 28.8% (h) | 31.3%, 29.5% (h) | 33.46%, 33.63% (h) | met |
-| lpf_stopband at 18.4 MHz | at least 45 dB | 59.9 (a) | 68.2 (a) | 53.5 (a) | met |
-| hpf_stopband at 1.15 MHz | at least 45 dB | 60.0 (a) | 51.7 (a) | 68.1 (a) | met |
-| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.2 (a), -36.9 (e) | -37.0 (a), -40.5 (e) | -33.4 (a), -33.9 (e) | pending |
-| dynamic_range, an estimate from .noise | at least 60 dB | 60.9 (a), 60.6 (e) | 62.2 (a) | 58.9 (a), no value (e) | pending |
-| supply_current, at the code the tester's procedure finds | at most 1 mA | 0.887 at code 15 (b) | | | met |
-| startup | at most 5 us | 0 (b) | 0 (b) | 0 (b) | met |
-| npn_vce | at most 1.5 V | 1.15 (a) | 1.20 (a) | 1.12 (a) | met |
-| filter_typical, filter_corners | at least 40 dB | 62.1 (a) | 70.0 (a) | 52.8 (a) | met |
-| step_overshoot | at most 20% | 6.1 (a) | 4.2 (a) | 7.3 (a) | met |
-| model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.58% (i) | 0.59% (i) | 1.96% (i) | met |
-| trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.627, code 15 (i) | 4.587, code 29 (i) | 4.543, code 2 (i) | met |
-| core_unity_gain (integrator_core configuration) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
+| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.62 | 4.03 to 4.66, seed 3 at code 31 short | 4.366 to 5.08, seed 2 at code 0 high, seed 3 at 125 C low | pending |
+| trim_monotonic, trim_step | 1, at most 3% | 1, 2.84% | 1, 2.90% | 1, 2.82% | met |
+| trim_span_down, trim_span_up | at least 25% each | 31.2%, 28.7% | 31.3%, 29.5% | 33.5%, 33.6% | met |
+| lpf_stopband at 18.4 MHz | at least 45 dB | 63.5 | 65.4 | 64.7 | met |
+| hpf_stopband at 1.15 MHz | at least 45 dB | 58.8 | 57.2 | 58.5 | met |
+| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.9 | -40.5 | -33.9 | pending |
+| dynamic_range, an estimate from .noise | at least 60 dB | 60.6 | 62.7 | 58.0 | pending |
+| supply_current, at the code the tester's procedure finds | at most 1 mA | 0.887 at code 15 | | | met |
+| startup | at most 5 us | 0 | 0 | 0 | met |
+| npn_vce | at most 1.5 V | 1.14 | 1.17 | 1.11 | met |
+| filter_typical, filter_corners | at least 40 dB | 64.5 | 75.1 | 49.9 | met |
+| step_overshoot | at most 20% | 8.9 | 6.2 | 10.2 | met |
+| model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.58% | 0.58% | 1.99% | met |
+| trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.627, code 15 | 4.587, code 29 | 4.542, code 2 | met |
+| core_unity_gain (integrator_core configuration, extracted layout) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-The figures come from several kinds of run. (e) is the fresh-clone `.ci/run` at commit 3e2b595 on the extracted core, which took 82 minutes on 8 cores shared with other work and ended in SIGNOFF FAIL: the trim sweep ran past its 45-minute safety net at tt and lost its operating point at codes 7 and 6 at slow_cold and fast_hot, and the noise bench ran past its 10 minutes at fast_hot, so those rows gave no value. (i) `signoff sim signoff/foslogfilter.toml model --corner CORNER -j 1`, the model bench, at the working copy of commit a48c200 at tt and fast_hot and at commit a8a93e1 at slow_cold (design notes, model bench); the model's code equals the transistor search's at every corner. (h) `signoff sim signoff/foslogfilter.toml trim --corner CORNER` on the working tree after commit 5e86ded, on the extracted core with the schematic's selft = 0 on its units and the walk between codes, two chains each: 6.8 minutes at slow_cold, about 25 at tt and 70 at fast_hot (design notes, operating point). (a) The schematic with the signal levels of the third attempt and the first PTAT resistor, from `signoff sim` of each bench on a copy of the netlist at commit 7ace9a1, stopbands at code 16 from a plain .ac deck (design notes, signal levels, third attempt). (b) `signoff sim` of the supply and startup benches with the extracted core, at the working tree of commit e27418e. (c) `signoff sim signoff/foslogfilter.toml trimmed --corner tt --at temp=-40` with the extracted core and the 8 seeds, before the rhigh share went from 14.5% to 30%. (d) The same bench at slow_cold and 125 C at commit a7493ce (14.5% share), four of eight seeds under the limit and two at the top code. core_unity_gain is from `signoff run signoff/integrator_core.toml` at commit 54295c9 on the extracted core. Every open row stands in `signoff/pending`.
+Every figure comes from one run: the fresh-clone `.ci/run` at commit 5ea04c0, which took 80 minutes on 8 cores and exited 0. foslogfilter ended in SIGNOFF OPEN, with only the three rows of `signoff/pending` failed, and integrator_core in SIGNOFF PASS. The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. The model's code equals the transistor search's at every corner. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
 
 ## Commands
 
