@@ -923,12 +923,44 @@ to 5.03 MHz and the peaking from 0.53 to 1.44 dB, because the mirror pole falls
 with the doubled gate area and the phase-lead replicas no longer match it. It
 was not kept.
 
-Closing the row therefore needs both spreads reduced: the mismatch to about
-sigma 5% (pickoff mirrors at a longer L with the phase-lead replicas retuned,
-and more units in integrator 4 and the core), and a temperature compensation
-that does not take rhigh's 25% sheet spread into the cutoff. Neither has been
-tried on the whole filter, so the row is not shown out of reach and stays
-pending with its best figure.
+A second what-if on the same netlist copy, without mismatch, put the PTAT
+resistor in rppd alone (1 um by 41.8 um in place of the rppd and rhigh pair)
+and took the LPF -3 dB point at code 16 at each corner, at 3.3 V and 27 C and at
+the corner's supply at -40 and 125 C, as the trimmed bench does:
+
+.. list-table:: change of the untrimmed -3 dB point from 27 C, code 16, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - 30% rhigh share (the design), -40 / 125 C
+     - rppd alone, -40 / 125 C
+   * - tt
+     - -2.4% / -0.8%
+     - +2.7% / -8.1%
+   * - slow_cold
+     - -2.8% / -2.0%
+     - +2.7% / -9.4%
+   * - fast_hot
+     - -1.3% / +0.5%
+     - +3.1% / -6.7%
+
+The rppd-only resistor narrows the process spread at code 16 from 1.71 to 1.56
+(3.65 and 6.24 MHz against 3.84 and 6.01 MHz at slow_cold and fast_hot, 27 C),
+but the cutoff then falls 7% to 9% at 125 C, which the 5% window cannot hold.
+The rhigh share therefore costs about 9% of the trim range.
+
+With the trimmed cutoff held to 4.37 MHz at -40 C, where the design falls up to
+2.8%, a seed at the top code must reach about 4.50 MHz at 27 C; seed 3 at
+slow_cold gives about 4.15 MHz there, 8.6% short. Seed 2 at fast_hot must come
+down about 6.6% at code 0. The two spreads together must therefore shrink by
+about 16%. Halving the pickoff spread (the L = 1 um what-if) gives about 7%,
+and doubling the units of every integrator loop device about another 4% by the
+sigmas above, which still leaves the row short. Closing it needs a temperature
+compensation that does not take rhigh's 25% sheet spread into the cutoff (for
+example a bias that adds a current falling with temperature to the delta-VBE
+current, in place of the rhigh share) together with the lower mismatch. Neither
+has been tried on the whole filter, so the row is not shown out of reach and
+stays pending with its best figure.
 
 
 **dynamic_range** (at least 60 dB)
@@ -961,6 +993,30 @@ sources and sinks of stage 1 about a fifth, and the pickoff copies most of the
 rest. The loop shot noise is set by the loop currents: at a fixed full scale,
 each halving of the noise power needs about twice the current of the stage
 that makes it, and the supply is already at 0.96 mA of the 1 mA limit.
+
+Why the row falls at fast_hot. The input stage's block testbench
+(``signoff sim benches/blocks.toml input_stage --corner CORNER`` at commit
+1fdb7af) gives nearly the same signal at tt and fast_hot, 34.8 and 34.7 uA peak per
+half at the summing node under 200 mVpp at 1 MHz, and nearly the same transconductance
+(703 and 728 uA/V), so no signal is lost there. The bias is what moves: ibias is
+10.0 uA at tt and 16.5 uA at fast_hot, because the PTAT current follows T / R
+and the rhigh share adds its own rise at 125 C, and every standing current of
+the summing node, the fold and the integrator loops is a copy of it (the feedback
+copies' stand-in in that testbench, 4.27 times ibias as in the filter at tt,
+carries 42.8 and 70.3 uA). The signal current follows
+only the input pair's rppd degeneration. The shot noise power of the standing
+currents therefore rises by about 2 dB from tt to fast_hot against a fixed
+signal, close to the 2.6 dB that the row loses there (60.65 against 58.02 dB in
+the sign-off run of commit 5ea04c0), and it falls at slow_cold (62.65 dB). The
+input stage's own noise referred to the summing node rises from 6.0 to 7.0
+pA/rtHz per half. A summing-node and fold bias that follows 1 / R of the rppd,
+as the signal does, and not the temperature, would move about 2 dB from the cold
+end to the hot end; it has not been tried. The slow_cold run of the same block
+testbench found its first operating point and lost the second, the one after
+the feedback stand-ins are set to 4.27 times ibias, after gmin and source
+stepping; it gave no figure at slow_cold in this run, and it is listed here and
+was not pursued.
+
 
 **thd** (at most -46 dB)
 
