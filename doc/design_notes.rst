@@ -953,12 +953,16 @@ With the trimmed cutoff held to 4.37 MHz at -40 C, where the design falls up to
 2.8%, a seed at the top code must reach about 4.50 MHz at 27 C; seed 3 at
 slow_cold gives about 4.15 MHz there, 8.6% short. Seed 2 at fast_hot must come
 down about 6.6% at code 0. The two spreads together must therefore shrink by
-about 16%. Halving the pickoff spread (the L = 1 um what-if) gives about 7%,
-and doubling the units of every integrator loop device about another 4% by the
+about 16%. Halving the pickoff spread (the L = 1 um what-if) gives about 8%,
+and doubling the units of every integrator loop device about another 3% by the
 sigmas above, which still leaves the row short. Closing it needs a temperature
-compensation that does not take rhigh's 25% sheet spread into the cutoff (for
-example a bias that adds a current falling with temperature to the delta-VBE
-current, in place of the rhigh share) together with the lower mismatch. Neither
+compensation that does not take rhigh's 25% sheet spread into the cutoff,
+together with the lower mismatch. rhigh is the kit's only resistor whose value
+falls with temperature, and its fall at 125 C (21%) comes with a process spread
+of 25% either way, so any share of it costs range in the same proportion as it
+buys temperature. A term that rises with temperature from a VBE instead (for
+example a small VBE over rppd taken from the delta-VBE current, in place of the
+rhigh share) carries the rppd spread that the PTAT current already has. Neither
 has been tried on the whole filter, so the row is not shown out of reach and
 stays pending with its best figure.
 
