@@ -965,9 +965,10 @@ example a small VBE over rppd taken from the delta-VBE current, in place of the
 rhigh share) carries the rppd spread that the PTAT current already has. By hand
 estimate, such a term is close to linear in temperature, where the filter's own
 fall is not (rppd alone: +2.7% at -40 C and -8.1% at 125 C at tt): sized for
-the hot end it takes about 9% off at -40 C, so it needs a second, curved term or
-a small rhigh share beside it. Neither has been tried on the whole filter, so
-the row is not shown out of reach and stays pending with its best figure.
+the hot end it takes about 9.5% off I_A at -40 C where 2.7% is wanted, so it
+needs a second, curved term or a small rhigh share beside it. Neither has been
+tried on the whole filter, so the row is not shown out of reach and stays
+pending with its best figure.
 
 
 **dynamic_range** (at least 60 dB)
