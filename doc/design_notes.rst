@@ -1025,6 +1025,18 @@ the feedback stand-ins are set to 4.27 times ibias, after gmin and source
 stepping; it gave no figure at slow_cold in this run, and it is listed here and
 was not pursued.
 
+The noise bench runs at code 16, as every whole-filter deck does, so at
+fast_hot it measures an untrimmed filter whose cutoff is 6.2 MHz. The same
+lines run at the code that the tester's procedure finds for the nominal die
+(15 at tt, 29 at slow_cold, 2 at fast_hot, as the model bench's transistor
+search found them) give 60.74, 61.21 and 59.75 dB, against 60.65, 62.65 and
+58.02 dB at code 16. These runs were made outside the benches, on the netlist
+of the sign-off run of commit 5ea04c0, with measure.filter.run_at and the noise
+bench's own lines at the corner's temperature and supply; the same set-up at
+code 16 reproduced the 58.02 dB of that run. So the row also misses at fast_hot
+with the per-die code, by 0.25 dB. The row's bench stays at code 16, the
+condition under which it was set up.
+
 
 **thd** (at most -46 dB)
 
