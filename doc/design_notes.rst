@@ -912,16 +912,23 @@ kept. With 8 seeds a sigma is known to about 25%.
      - 2.1%; 0.8%
      - 4.54 to 4.81; 4.61 to 4.72
 
-The spread sits where the third signal-level attempt made the copies small:
-pickoff 3 (next copy 1/2), pickoff 4 (next copy 1/4 of a half-width unit, one
-4.5 um by 0.5 um finger) and integrator 4. The pickoff mirrors run at 0.15 V
-of overdrive on L = 0.5 um, and in strong inversion their current mismatch goes
-as 1 / L whatever the width. A what-if run on the same netlist copy with the
-pickoff mirror and copy devices at L = 1 um (widths kept) gave sigma 6.3% and
-4.47 to 5.50 MHz over the same seeds, but it moved the nominal cutoff from 4.72
-to 5.03 MHz and the peaking from 0.53 to 1.44 dB, because the mirror pole falls
-with the doubled gate area and the phase-lead replicas no longer match it. It
-was not kept.
+The largest single groups are pickoff 3 (next copy 1/2), pickoff 4 (next copy
+1/4 of a half-width unit, one 4.5 um by 0.5 um finger) and integrator 4, where
+the third signal-level attempt made the copies small. A what-if run on the same
+netlist copy with the pickoff mirror and copy devices at L = 1 um (widths kept)
+gave sigma 6.3% and 4.47 to 5.50 MHz over the same seeds, but it also moved the
+nominal cutoff from 4.72 to 5.03 MHz and the peaking from 0.53 to 1.44 dB,
+because the mirror pole falls with the doubled gate area. With the phase-lead
+replicas retuned for it (lead 7, 9, 7, 13 and 27 in place of 5, 6, 5, 9 and
+18: 5.01 MHz and no peaking), the same seeds spread over 4.15 to 5.58 MHz again
+(sigma 9.0%, a ratio of 1.35), as wide as the design. The narrower spread of
+the first run came from its peaked response, not from the longer mirrors, and
+the change was not kept. The review of the first circuit found the quiescent
+split of integrator 5 at 3.5 and 4.3 instead of 1.1 in the two extreme seeds,
+because its small output must cancel the mismatch of the standing currents at
+the summing node. An offset there moves the operating point of every
+integrator, so the groups above are not independent, and a longer channel in
+one block does not remove it.
 
 A second what-if on the same netlist copy, without mismatch, put the PTAT
 resistor in rppd alone (1 um by 41.8 um in place of the rppd and rhigh pair)
@@ -953,9 +960,9 @@ With the trimmed cutoff held to 4.37 MHz at -40 C, where the design falls up to
 2.8%, a seed at the top code must reach about 4.50 MHz at 27 C; seed 3 at
 slow_cold gives about 4.15 MHz there, 8.6% short. Seed 2 at fast_hot must come
 down about 6.6% at code 0. The two spreads together must therefore shrink by
-about 16%. Halving the pickoff spread (the L = 1 um what-if) gives about 8%,
-and doubling the units of every integrator loop device about another 3% by the
-sigmas above, which still leaves the row short. Closing it needs a temperature
+about 16%. The L = 1 um pickoffs gave nothing once the response was restored,
+and doubling the units of every integrator loop device would give about 3% by
+the sigmas above, which still leaves the row short. Closing it needs a temperature
 compensation that does not take rhigh's 25% sheet spread into the cutoff,
 together with the lower mismatch. rhigh is the kit's only resistor whose value
 falls with temperature, and its fall at 125 C (21%) comes with a process spread
