@@ -911,6 +911,9 @@ kept. With 8 seeds a sigma is known to about 25%.
    * - ptat_bias; trim_dac
      - 2.1%; 0.8%
      - 4.54 to 4.81; 4.61 to 4.72
+   * - input_stage
+     - 0.8%
+     - 4.65 to 4.74
 
 The largest single groups are pickoff 3 (next copy 1/2), pickoff 4 (next copy
 1/4 of a half-width unit, one 4.5 um by 0.5 um finger) and integrator 4, where
@@ -923,12 +926,11 @@ replicas retuned for it (lead 7, 9, 7, 13 and 27 in place of 5, 6, 5, 9 and
 18: 5.01 MHz and no peaking), the same seeds spread over 4.15 to 5.58 MHz again
 (sigma 9.0%, a ratio of 1.35), as wide as the design. The narrower spread of
 the first run came from its peaked response, not from the longer mirrors, and
-the change was not kept. The review of the first circuit found the quiescent
-split of integrator 5 at 3.5 and 4.3 instead of 1.1 in the two extreme seeds,
-because its small output must cancel the mismatch of the standing currents at
-the summing node. An offset there moves the operating point of every
-integrator, so the groups above are not independent, and a longer channel in
-one block does not remove it.
+the change was not kept. Halving the pickoffs' 3.6% would take the total
+from 8.7% to about 8.2% if the groups add as independent terms, which 8 seeds
+cannot resolve. The input stage alone, whose mismatch sets only offsets at the
+summing node, moves the point by sigma 0.8% (4.65 to 4.74 MHz), so the offsets
+that it leaves for integrator 5 to cancel are not where the spread sits.
 
 A second what-if on the same netlist copy, without mismatch, put the PTAT
 resistor in rppd alone (1 um by 41.8 um in place of the rppd and rhigh pair)
