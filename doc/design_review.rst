@@ -134,17 +134,17 @@ row names the trial run that gave its result.
      - The 8 fixed seeds spread the untrimmed cutoff with 5.3% sigma, and the trim range sat off centre.
      - serious
      - PTAT core enlarged to 8:64 (16:128 lost the operating point), codes printed per seed.
-     - The trimmed bench prints the code of every seed and corner (trial runs: codes 7 to 21 at tt, 19 to 31 at slow_cold, where two seeds sit at the top code and stay short, so cutoff_trimmed stays pending).
+     - The trimmed bench prints the code of every seed and corner. In the fresh-clone CI run of commit 5ea04c0 the seeds took codes 7 to 21 at tt, 20 to 31 at slow_cold and 0 to 7 at fast_hot; seed 3 at slow_cold at code 31 and seed 2 at fast_hot at code 0 stay outside the limit, so cutoff_trimmed stays pending. The untrimmed spread at tt is now sigma 8.7% over the 8 seeds, split by block and set against the process spread in the design notes (missed rows).
    * - S5
      - THD of -35.8 dB at tt, from integrators 4 and 5 and the pickoffs of those stages.
      - serious
      - Input copies at 1/2 and 1/4 into integrators 4 and 5, half-width mirrors at those pickoffs.
-     - Substitution runs on the final netlist (design notes, signal levels): the stage 5 mirror is worth 1.9 dB, stage 3 nothing. thd at every corner (-36.2, -37.0 and -33.4 dB at tt, slow_cold and fast_hot, schematic copies of the third attempt).
+     - Substitution runs on the final netlist (design notes, signal levels): the stage 5 mirror is worth 1.9 dB, stage 3 nothing. thd at every corner (-36.2, -37.0 and -33.4 dB at tt, slow_cold and fast_hot, schematic copies of the third attempt; -36.9, -40.5 and -33.9 dB on the extracted core in the fresh-clone CI run of commit 5ea04c0).
    * - S6
      - Dynamic range of 54.2 dB, with the summing node idling at 64 uA against a 17.6 uA peak.
      - serious
      - Internal full scale doubled, standing currents lowered, 2:1 output mirror.
-     - dynamic_range at every corner (60.9, 62.2 and 58.9 dB, the same runs; fast_hot stays pending).
+     - dynamic_range at every corner (60.9, 62.2 and 58.9 dB, the same runs; 60.65, 62.65 and 58.02 dB on the extracted core in the fresh-clone CI run of commit 5ea04c0). fast_hot stays pending; the design notes (missed rows) give why it falls there.
    * - S7
      - The I_A source and sink of integrators 4 and 5 add noise as 1 / a_k cubed.
      - serious
