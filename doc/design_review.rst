@@ -124,7 +124,7 @@ row names the trial run that gave its result.
      - The sign-off run took 41 minutes against 30.
      - moderate
      - Fail-fast operating points, two-point searches (1 kHz and 4.6 MHz), an 81-point sweep for the -3 dB interpolation of each code.
-     - Wall time of the fresh-clone CI in the README (not yet measured for this revision).
+     - Wall time of the fresh-clone CI in the README: 80 minutes on 8 cores for commit 5ea04c0, so the 30-minute aim is not met. The operating-point section of the design notes gives where the time goes.
    * - S3
      - The trimmed cutoff fell about 4% from -40 to 125 C, because the 1.6% rhigh share made I_A / V_T flat and left the ideality drift.
      - serious
