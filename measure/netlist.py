@@ -82,9 +82,10 @@ def devices(text, top, kind="npn13g2"):
     return found
 
 
-def worst(waves, pairs):
-    """Largest and smallest difference over time of each (plus, minus) node pair; waves maps node to samples."""
-    highest, lowest = None, None
+def extremes(waves, pairs):
+    """Largest and smallest difference over time of each (plus, minus) node pair, in the order of the pairs;
+    waves maps node to samples."""
+    found = []
     for plus, minus in pairs:
         for node in (plus, minus):
             if node != "0" and node not in waves:
@@ -92,9 +93,13 @@ def worst(waves, pairs):
         top = [0.0] * len(next(iter(waves.values()))) if plus == "0" else waves[plus]
         bottom = [0.0] * len(top) if minus == "0" else waves[minus]
         differences = [a - b for a, b in zip(top, bottom)]
-        high, low = max(differences), min(differences)
-        highest = high if highest is None else max(highest, high)
-        lowest = low if lowest is None else min(lowest, low)
-    if highest is None:
+        found.append((max(differences), min(differences)))
+    if not found:
         raise SimulationError("no node pairs to compare")
-    return highest, lowest
+    return found
+
+
+def worst(waves, pairs):
+    """Largest and smallest difference over time of any (plus, minus) node pair."""
+    found = extremes(waves, pairs)
+    return max(high for high, _ in found), min(low for _, low in found)

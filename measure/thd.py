@@ -51,11 +51,23 @@ def design_text(fixture_text):
     return "\n".join(parts)
 
 
-def main(fixture_path=filter.FIXTURE, amplitude=AMPLITUDE):
-    fixture = filter.fixture(fixture_path)
+def collectors(fixture):
+    """Every npn13G2 below the fixture's top level, its (collector, emitter) node pairs and the nodes to save."""
     npns = netlist.devices(design_text(fixture), fixture)
     pairs = [(nodes[0], nodes[2]) for _, nodes in npns]
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
+    return npns, pairs, nodes
+
+
+def collector_waves(path, nodes):
+    """The node voltages that 'wrdata' wrote for the given nodes, by node."""
+    rows = spice.table(path, columns=len(nodes) + 1)
+    return {node: [row[index + 1] for row in rows] for index, node in enumerate(nodes)}
+
+
+def main(fixture_path=filter.FIXTURE, amplitude=AMPLITUDE):
+    fixture = filter.fixture(fixture_path)
+    npns, pairs, nodes = collectors(fixture)
     sources = [f"vinp sp 0 dc {{vicm}} sin({{vicm}} {amplitude:g} {TONE:g})",
                f"vinn sn 0 dc {{vicm}} sin({{vicm}} {-amplitude:g} {TONE:g})"]
     control = ["save v(lpp) v(lpn) " + " ".join(f"v({node})" for node in nodes),
@@ -65,9 +77,7 @@ def main(fixture_path=filter.FIXTURE, amplitude=AMPLITUDE):
                f"fourier {TONE:g} lpfdiff"]
     vdd, temp = filter.corner()
     text, _ = filter.run_at("full-scale tone", control, temp, vdd, trim.MIDSCALE, "thd", fixture_path, sources)
-    rows = spice.table(filter.folder() / "collectors.txt", columns=len(nodes) + 1)
-    waves = {node: [row[index + 1] for row in rows] for index, node in enumerate(nodes)}
-    highest, lowest = netlist.worst(waves, pairs)
+    highest, lowest = netlist.worst(collector_waves(filter.folder() / "collectors.txt", nodes), pairs)
     print(f"lpf_thd_db = {thd_db(text, 'lpfdiff'):.3f}")
     print(f"vce_max_v = {highest:.4f}")
     print(f"vce_min_v = {lowest:.4f}")

@@ -39,3 +39,13 @@ def test_worst_finds_extremes_in_either_order():
 def test_worst_refuses_a_missing_node():
     with pytest.raises(spice.SimulationError):
         netlist.worst({"c1": [1.0]}, [("c1", "nowhere")])
+
+
+def test_extremes_keep_the_order_of_the_pairs():
+    waves = {"c1": [1.0, 1.4, 1.2], "c2": [0.9, 0.3, 0.8], "e": [0.1, 0.1, 0.2]}
+    flat = [value for pair in netlist.extremes(waves, [("c1", "e"), ("c2", "e")]) for value in pair]
+    assert flat == pytest.approx([1.3, 0.9, 0.8, 0.2])
+    flat = [value for pair in netlist.extremes(waves, [("c2", "e"), ("c1", "e")]) for value in pair]
+    assert flat == pytest.approx([0.8, 0.2, 1.3, 0.9])
+    with pytest.raises(spice.SimulationError):
+        netlist.extremes(waves, [])
