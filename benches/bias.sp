@@ -2,7 +2,8 @@ ptat_bias operating point over temperature
 .option method=gear reltol=1e-4
 
 vsup vdd 0 {vdd}
-xbias iref ibin vcas1 vcas2 vbcas vdd 0 ptat_bias
+* hold low, as the trim_dac leaves it once its sinks run
+xbias iref ibin vcas1 vcas2 vbcas 0 vdd 0 ptat_bias
 
 * trim_dac master diode
 vmref iref ld1 0

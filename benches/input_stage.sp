@@ -52,7 +52,8 @@ rsp sigp inp 50
 rsn sign inn 50
 
 * bias from ptat_bias as in the filter, iref into a stand-in of the trim_dac master
-xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias
+* hold low, as the trim_dac leaves it once its sinks run
+xbias iref ibin vcas1 vcas2 vbcas 0 vddb 0 ptat_bias
 xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p ps=80u pd=80u
 vmbias ibin ibias 0
 xwiref iref 0 cparasitic c=50f

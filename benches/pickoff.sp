@@ -98,7 +98,8 @@ vbias vddb 0 {vdd}
 vcm vcm 0 {vocm}
 
 * bias, its current outputs into stand-ins of the trim_dac and input_stage masters
-xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias
+* hold low, as the trim_dac leaves it once its sinks run
+xbias iref ibin vcas1 vcas2 vbcas 0 vddb 0 ptat_bias
 xmiref iref iref 0 0 sg13_hv_nmos w=24u l=8u ng=40 as=9.6p ad=9.6p ps=80u pd=80u
 xmibin ibin ibin sibin 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=15.4e-6 pd=15.4e-6
 xribin sibin 0 0 rppd w=0.5u l=57u b=0

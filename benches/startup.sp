@@ -3,7 +3,8 @@ ptat_bias start-up on a slow supply ramp
 
 * supply ramp and hold
 vsup vdd 0 pwl(0 0 100u {vdd} 150u {vdd})
-xbias iref ibin vcas1 vcas2 vbcas vdd 0 ptat_bias
+* hold low, as the trim_dac leaves it once its sinks run
+xbias iref ibin vcas1 vcas2 vbcas 0 vdd 0 ptat_bias
 
 * trim_dac master diode
 vmref iref ld1 0

@@ -61,7 +61,7 @@ vsupb vddb 0 {vdd}
 vsupd vddd 0 {vdd}
 vref vref 0 {vdd}
 .csparam supply={vdd}
-xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias
+xbias iref ibin vcas1 vcas2 vbcas hold vddb 0 ptat_bias
 vmiref iref irefd 0
 xmibin ibin ibin sibin 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=15.4e-6 pd=15.4e-6
 xribin sibin 0 0 rppd w=0.5u l=57u b=0
@@ -80,7 +80,7 @@ rtrim1 tp1 trim1 1k
 vtrim0 tp0 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rtrim0 tp0 trim0 1k
 
-xdac irefd trim4 trim3 trim2 trim1 trim0 ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ias1p ias1n ias2p ias2n ias3p ias3n ias4p ias4n ias5p ias5n ix1p ix1n ix2p ix2n ix3p ix3n ix4p ix4n ix5p ix5n vddd 0 trim_dac
+xdac irefd trim4 trim3 trim2 trim1 trim0 ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ias1p ias1n ias2p ias2n ias3p ias3n ias4p ias4n ias5p ias5n ix1p ix1n ix2p ix2n ix3p ix3n ix4p ix4n ix5p ix5n hold vddd 0 trim_dac
 
 * integrators at the input and output quiescent currents of the filter at tt and code 16
 xl1 ia1p ia1n ias1p ias1n ix1p ix1n vref load iin=48.5u iout=43.7u

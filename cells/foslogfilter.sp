@@ -1,12 +1,12 @@
 .subckt foslogfilter inp inn lpp lpn hpp hpn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * bias and trim
-xbias iref ibin vcas1 vcas2 vbcas vdd vss ptat_bias
+xbias iref ibin vcas1 vcas2 vbcas hold vdd vss ptat_bias
 xdac iref trim4 trim3 trim2 trim1 trim0
 + ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n
 + sump sumn in2p in2n in3p in3n in4p in4n in5p in5n
 + ix1p ix1n ix2p ix2n ix3p ix3n ix4p ix4n ix5p ix5n
-+ vdd vss trim_dac
++ hold vdd vss trim_dac
 
 * input and summing node
 xinput inp inn sump sumn ibin vdd vss input_stage
@@ -59,6 +59,7 @@ xwibin ibin vss cparasitic c=50f
 xwvcas1 vcas1 vss cparasitic c=50f
 xwvcas2 vcas2 vss cparasitic c=50f
 xwvbcas vbcas vss cparasitic c=50f
+xwhold hold vss cparasitic c=50f
 xwia1p ia1p vss cparasitic c=50f
 xwia1n ia1n vss cparasitic c=50f
 xwia2p ia2p vss cparasitic c=50f

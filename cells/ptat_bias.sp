@@ -1,4 +1,4 @@
-.subckt ptat_bias iref ibin vcas1 vcas2 vbcas vdd vss
+.subckt ptat_bias iref ibin vcas1 vcas2 vbcas hold vdd vss
 
 * pmos mirror, wide-swing cascode
 xmp1 p1 pg vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; long unit for mirror matching
@@ -118,6 +118,14 @@ xq6_0 q5 q5 vss vss npn13G2 Nx=1 selft=0
 xq6_1 q5 q5 vss vss npn13G2 Nx=1 selft=0
 xq6_2 q5 q5 vss vss npn13G2 Nx=1 selft=0
 xq6_3 q5 q5 vss vss npn13G2 Nx=1 selft=0
+xcvb vdd vbcas cap_cmim w=10u l=10u ; lifts vbcas to 2 vbe with a fast supply before the core starts, so the hpf cascodes keep their vce under vocm
+
+* both cascode biases are held low until the i_a sinks run, so that no integrator follower or
+* output collector stands over a capacitor node that its loop has not charged yet
+xmih release hold vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmil release hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmhold1 vcas1 hold q4 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u ; vcas1 one vbe up, the pickoff cascodes off
+xmhold2 vbcas release vcas2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; vcas2 near vbcas, also while the supply is still low
 
 * outputs, two mirror units each
 xmpiref0 piref0 pg vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
@@ -133,8 +141,9 @@ xmcibin1 ibin vcp pibin1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u
 * the pull-up keeps a fraction of a microamp flowing, and the sense device holds the
 * injector gate near vss once the diode side conducts
 xmsu su vss vdd vdd sg13_hv_pmos w=0.3u l=120u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; below 0.4 ua at ff and -40 c
-xqss_0 su vb vss vss npn13G2 Nx=1 selft=0 ; two diode units, about twice the pull-up when running cold at ff and 3.6 v
-xqss_1 su vb vss vss npn13G2 Nx=1 selft=0
+xmcs su ng cs vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; holds the sense collectors a vgs under the core cascode gate, near one vbe, while the pull-up has su at vdd
+xqss_0 cs vb vss vss npn13G2 Nx=1 selft=0 ; two diode units, about twice the pull-up when running cold at ff and 3.6 v
+xqss_1 cs vb vss vss npn13G2 Nx=1 selft=0
 xmsi vdd su ng vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; injects into the diode side while the core is off
 
 * wire loads

@@ -319,7 +319,11 @@ wide-swing cascode whose gate branch runs on eight diode-side units at 5 uA.
 Start-up is a weak hv PMOS pull-up (below 0.4 uA at every corner) on a sense
 node that two diode-side npn units pull down once the core conducts. While
 the core is off, an hv NMOS follower from that node injects into the diode
-side.
+side. The two sense units pull through an hv NMOS cascode whose gate is the
+core's cascode gate, so their collectors stay a VGS under that gate, near one
+VBE, while the pull-up holds the sense node at vdd. While trim_dac's hold output is
+high, an hv NMOS holds vcas1 one VBE up and an hv PMOS holds vcas2 on vbcas
+(power-up, below).
 
 The card's ideality drifts by tnf = 1.5e-4 per K, and the delta-VBE of the
 core carries the same n(T). The integrator's gain goes as I_A / (n V_T), so the
@@ -387,6 +391,14 @@ mirror and whose copies of 126, 42, 13, 8 and 4 fingers source I_A, and a
 into a 200-finger PMOS diode, and its copies of 33, 13, 5, 4 and 2 fingers give
 the I_X / I_A ratios of the integrator section.
 
+The I_A sources hang on a degenerated PMOS diode fed from the master through
+an NMOS mirror, and the I_A sinks on a degenerated NMOS diode fed by a copy of
+that source diode, so the sinks follow the sources when the supply comes up.
+A replica of nine source fingers against a stage 3 sink replica drives the
+hold output, which stays high until the sinks carry about 70% of their
+current. A weak pull-up and a 10 um by 10 um cap_cmim to vdd hold it high
+while neither side conducts (power-up, below).
+
 .. list-table:: benches/trim_dac.sp, ptat_bias as the reference
    :header-rows: 1
 
@@ -413,6 +425,96 @@ the I_X / I_A ratios of the integrator section.
 
 That testbench was run with the first design of the cell: a 44-finger master,
 168 fingers for I_A,1 and a common I_X ratio of 1%.
+
+Power-up
+--------
+
+The power-up benches (measure/power_up.py) start the whole filter from a dead
+supply. VDD, the converter's reference vocm and the trim pins at code 16 rise
+together from 0 V, linearly over 100 us (power_up) or 1 us (power_up_fast), and
+are then held for 20 us. The inputs sit at vicm through 50 ohm and every output
+pin carries the converter load. Every collector and emitter of the 1,736
+npn13G2 units is saved, and the bench prints the largest VCE over the run and
+the device that reaches it. A run that does not end with the filter running
+(the start-up injector on, or a class-AB loop at zero current) fails.
+
+The filter comes up in this order:
+
+#. Before the PTAT core starts, a 10 um by 10 um cap_cmim from vdd lifts
+   vbcas to 2 VBE on a fast ramp, so the HPF cascodes keep their VCE while
+   vocm is already up. On a slow ramp vocm is still low when the core starts.
+   The start-up sense units sit under their cascode, near one VBE.
+#. The core starts and trim_dac's master follows. The I_A sources come up
+   first and the sinks after them, so every integrator input is fed while
+   its sink is still off and every capacitor node charges.
+#. trim_dac's hold output stays high until the sinks carry about 70% of
+   their current. Meanwhile ptat_bias holds vcas1 one VBE up, which turns the
+   pickoff cascodes off, and vcas2 on vbcas, which keeps the follower
+   collectors near 0.7 V at slow_cold.
+#. hold falls, the cascode biases rise over the charged loops, and the
+   sinks settle.
+
+In a run of the fast-ramp deck at slow_cold with more nodes saved (outside
+the benches, working tree before the first commit of this change), the core
+ran 0.7 us after VDD reached 3.0 V, hold fell about 11 us later and every
+node had settled 13 us after VDD reached 3.0 V. The bench's 20 us hold covers
+that.
+
+.. list-table:: Largest npn13G2 VCE during power-up (V), schematic with the extracted core
+   :header-rows: 1
+
+   * - Ramp, corner
+     - circuit of commit 45d39bc
+     - present circuit
+   * - 1 us, tt
+     - 2.497, start-up sense units
+     - 1.372, integrator 5 outputs
+   * - 1 us, slow_cold
+     - 2.722, start-up sense units
+     - 1.433, integrator 5 outputs
+   * - 1 us, fast_hot
+     - 2.101, start-up sense units
+     - 1.301, output mirror cascode
+   * - 100 us, tt
+     - 1.897, start-up sense units
+     - 1.220, integrator 2 outputs
+   * - 100 us, slow_cold
+     - 2.373, start-up sense units
+     - 1.422, integrator 3 outputs
+   * - 100 us, fast_hot
+     - 1.126, start-up sense units
+     - 1.101, HPF cascode
+
+The figures of both circuits come from ``signoff sim signoff/foslogfilter.toml
+power_up`` and ``power_up_fast`` at each corner, the older one on a work tree of
+commit 45d39bc with the power-up bench added. In the old circuit the start-up
+sense units carried the whole supply until the core ran. vcas2 and vcas1 rose
+as soon as the bias ran, while trim_dac brought its sinks up before its
+sources, so every integrator input was drawn to ground and the capacitor nodes
+stayed near 0 V for about 10 us under follower collectors at 1.8 V.
+
+Three steps of the mend did not hold and were replaced:
+
+* A series switch in the vcas2 branch on the gate of the I_A sources let
+  vcas2 up when the sources carried 5% of their current, and the follower of
+  integrator 5 reached 1.80 V at slow_cold on the fast ramp.
+* With the sinks after the sources and only vcas2 held, the output devices of
+  integrator 5 reached 1.49 V while their current was near zero under the
+  pickoff cascodes, and the HPF cascode 1.63 V before the core started.
+* vcas1 held by an hv PMOS sat at 1.55 V through its body effect, so the
+  pickoffs ran during the hold and fed the sources' excess back as common
+  mode (feedback copies at 138 uA); the transient stopped on a time step too
+  small at 7.5 us.
+* An always-on 1 uA pull-up on vbcas held the HPF cascodes but raised vbcas
+  and vcas2 by 10 mV in operation, and a follower from the start-up sense
+  node into vbcas came up too late on the fast ramp (1.64 V on the HPF
+  cascode at tt and fast_hot). The cap_cmim replaced both.
+* The copy that feeds the sink diode runs at 0.4 V more VSD than the source
+  diode, so the first cut made every sink 0.25% stronger than before, which
+  lowered the loop currents of integrator 5 by about 1% and cost 0.04 dB of
+  THD at slow_cold (-40.449 against -40.487 dB). Its source resistor is
+  0.7 um longer, which puts the sink drop within 0.08% of the earlier netlist's
+  at every corner (operating points of the thd deck).
 
 Operating point
 ---------------
@@ -808,6 +910,9 @@ Design failures
    * - ngspice found one point for ``ac lin 2``
      - ngspice's lin sweep
      - the trim search sweeps three points, 1 kHz to 4.6 MHz
+   * - npn VCE up to 2.72 V while the filter powers up (the start-up sense units, then the integrator followers)
+     - the sense node at vdd until the core runs; the cascode biases up before trim_dac's sources, whose sinks came first and held every capacitor node near 0 V
+     - sense units under a cascode, sinks fed from the source diode, vcas1 and vcas2 held until the sinks run, a cap_cmim from vdd on vbcas (power-up)
 
 Missed rows
 -----------

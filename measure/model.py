@@ -92,7 +92,7 @@ def block_starts(temp, vdd, reached=None):
     return starts
 
 
-BIAS = ["xbias iref ibin vcas1 vcas2 vbcas vddb 0 ptat_bias",
+BIAS = ["xbias iref ibin vcas1 vcas2 vbcas hold vddb 0 ptat_bias",
         "xwiref iref 0 cparasitic c=50f",
         "xwibin ibin 0 cparasitic c=50f",
         "xwvcas1 vcas1 0 cparasitic c=50f",
@@ -114,7 +114,7 @@ def dac_lines():
         lines += [f"vtrim{bit} tp{bit} 0 dc 0", f"rtrim{bit} tp{bit} trim{bit} 1k"]
     ports = " ".join([f"ia{k}{h}" for k in STAGES for h in "pn"] + [f"ias{k}{h}" for k in STAGES for h in "pn"]
                      + [f"ix{k}{h}" for k in STAGES for h in "pn"])
-    lines.append(f"xdac irefd trim4 trim3 trim2 trim1 trim0 {ports} vddd 0 trim_dac")
+    lines.append(f"xdac irefd trim4 trim3 trim2 trim1 trim0 {ports} hold vddd 0 trim_dac")
     return lines
 
 
@@ -187,7 +187,8 @@ def stage_deck(temp, vdd, code):
 
 def input_deck(temp, vdd):
     """The input stage through 50 ohm, loaded by the summing node as the filter loads it."""
-    lines = [*SUPPLIES, *BIAS[:3], MASTERS[0], "vmbias ibin ibias 0", *BIAS[3:],
+    # the trim_dac's hold output, low once its sinks run
+    lines = [*SUPPLIES, *BIAS[:3], MASTERS[0], "vmbias ibin ibias 0", *BIAS[3:], "vhold hold 0 0",
              "vsp sp 0 dc {vicm} ac 0.5", "vsn sn 0 dc {vicm} ac 0.5 180",
              "rsp sp inp 50", "rsn sn inn 50",
              "xin inp inn outp outn ibias vdd 0 input_stage",
