@@ -64,24 +64,27 @@ def block_deck(title, lines, control, temp, vdd, starts=()):
 
 # the whole filter's nets as the stage deck names them
 RENAMED = [(r"xdut\.xint(\d)\.", r"xs\1.xint."), (r"xdut\.xpick(\d)\.", r"xs\1.xpick."),
-           (r"xdut\.(xbias|xdac|xlowpass)\.", r"\1."), (r"xdut\.(i[ax]\d[pn]|vcas[12]|lowp|lown)\)", r"\1)"),
+           (r"xdut\.(xbias|xdac|xlowpass)\.", r"\1."), (r"xdut\.(i[ax]\d[pn]|vcas[12]|lowp|lown|hold)\)", r"\1)"),
            (r"xdut\.out(\d)([pn])\)", r"xs\1.out\2)"), (r"xdut\.sum([pn])\)", r"xs1.in\1)"),
            (r"xdut\.in(\d)([pn])\)", r"xs\1.in\2)")]
 
 
-def block_starts(temp, vdd, reached=None):
-    """The state that the whole filter reached at this code and condition, or else the committed starting point
-    nearest it, renamed for the stage deck. It is a start only: at slow_cold and -40 C the stage deck finds no
-    operating point from ngspice's own guess, nor at code 31 from the nodeset of code 16."""
+def nodeset_paths(temp, vdd, reached=None):
+    """The state that the whole filter reached at this code and condition, then the committed starting points of
+    the corner, nearest the condition first."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
     candidates = [Path(reached)] if reached else []
     candidates += [filter.nodeset_file(corner, temp, vdd)]
     candidates += sorted(filter.NODESETS.glob(f"{corner}_{temp:g}c_*.sp")) + sorted(filter.NODESETS.glob(f"{corner}_*.sp"))
+    found = []
     for path in candidates:
-        if path.is_file():
-            break
-    else:
-        return []
+        if path.is_file() and path not in found:
+            found.append(path)
+    return found
+
+
+def renamed_starts(path):
+    """The lines of a starting point whose nets the stage deck holds, renamed for it."""
     starts = []
     for line in path.read_text().splitlines():
         for pattern, replacement in RENAMED:
@@ -90,6 +93,13 @@ def block_starts(temp, vdd, reached=None):
                 starts.append(renamed)
                 break
     return starts
+
+
+def block_starts(temp, vdd, reached=None):
+    """The first of nodeset_paths, renamed for the stage deck. It is a start only: at slow_cold and -40 C the
+    stage deck finds no operating point from ngspice's own guess, nor at code 31 from the nodeset of code 16."""
+    found = nodeset_paths(temp, vdd, reached)
+    return renamed_starts(found[0]) if found else []
 
 
 BIAS = ["xbias iref ibin vcas1 vcas2 vbcas hold vddb 0 ptat_bias",
@@ -233,19 +243,22 @@ COLD_START_C = 0
 
 def start_options(temp, vdd, reached=None):
     """The starts that a block deck tries in turn, each renamed for the deck: the whole filter's reached state
-    where there is one, ngspice's own guess, and the committed starting point nearest the condition. At -40 C
-    Newton converges at once from a state of the whole filter (a stage deck in 9 s at slow_cold, code 16, 3.0 V;
-    the trim_dac deck's six codes in 7 s from the committed point), where ngspice's own guess is lost after
-    100 s of stepping (the stage deck) or at four of the six codes (the trim_dac deck). At 27 and 125 C Newton
-    fails from such a state, and gmin stepping from it took 90 s against 30 s from ngspice's own guess (tt, 125 C,
-    code 16). So the cold runs try the whole filter's state first and the others ngspice's own guess first."""
+    where there is one, ngspice's own guess, and the corner's other committed starting points, nearest the
+    condition first. At -40 C Newton converges at once from a state of the whole filter (a stage deck in 9 s at
+    slow_cold, code 16, 3.0 V; the trim_dac deck's six codes in 7 s from the committed point), where ngspice's
+    own guess is lost after 100 s of stepping (the stage deck) or at four of the six codes (the trim_dac deck).
+    At 27 and 125 C Newton fails from such a state, and gmin stepping from it took 90 s against 30 s from
+    ngspice's own guess (tt, 125 C, code 16). So the cold runs try the whole filter's state first and the others
+    ngspice's own guess first. The farther starting points come last: at slow_cold the stage deck of code 0 at
+    -40 C and 3.3 V was lost from its own guess and from the -40 C point, and found from the 27 C point."""
     options = [[]]
-    state = block_starts(temp, vdd, reached) if reached else block_starts(temp, vdd)
+    state = block_starts(temp, vdd, reached)
     if state:
         options.insert(0 if temp < COLD_START_C else 1, state)
-    committed = block_starts(temp, vdd)
-    if committed and committed not in options:
-        options.append(committed)
+    for path in nodeset_paths(temp, vdd):
+        starts = renamed_starts(path)
+        if starts and starts not in options:
+            options.append(starts)
     return options
 
 
@@ -390,7 +403,8 @@ def block_set(index, temp, vdd, reached):
         text = run_block(f"stages_code{code}_{label}", stage_deck(temp, vdd, code), temp, vdd, options)
         currents.update(spice.values(text, [f"stage_ia{k}_code{code}" for k in STAGES]))
         stages[code] = complex_values(text, names, f"_code{code}")
-    inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd), ["gm", "hpf"])
+    inputs = complex_values(run_block(f"input_{label}", input_deck(temp, vdd), temp, vdd, start_options(temp, vdd)),
+                            ["gm", "hpf"])
     return parameter_set(currents, stages, inputs, index, temp)
 
 

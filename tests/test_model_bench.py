@@ -386,5 +386,6 @@ def test_start_options_in_order(tmp_path, monkeypatch):
     assert model.start_options(125, 3.3) == [[], [".nodeset v(ia1n)=1.52"]]
     (tmp_path / "tt_-40c_3.3v.sp").write_text("* generated\n.nodeset v(xdut.ia1n)=1.61\n")
     assert model.start_options(-40, 3.3, reached) == [
-        [".nodeset v(ia1n)=1.49"], [], [".nodeset v(ia1n)=1.61"]]
-    assert model.start_options(-40, 3.3) == [[".nodeset v(ia1n)=1.61"], []]
+        [".nodeset v(ia1n)=1.49"], [], [".nodeset v(ia1n)=1.61"], [".nodeset v(ia1n)=1.52"]]
+    assert model.start_options(-40, 3.3) == [[".nodeset v(ia1n)=1.61"], [], [".nodeset v(ia1n)=1.52"]]
+    assert model.start_options(125, 3.3) == [[], [".nodeset v(ia1n)=1.52"], [".nodeset v(ia1n)=1.61"]]
