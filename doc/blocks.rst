@@ -204,6 +204,9 @@ eighth of the summing-node current, so the pins keep 36 uA peak differential
    * - vbcas
      - bias
      - about 2 VBE, npn cascode bases
+   * - hold
+     - logic input
+     - from trim_dac, high while the I_A sinks come up; holds vcas1 one VBE up and vcas2 on vbcas
    * - vdd, vss
      - supply
      -
@@ -229,13 +232,16 @@ eighth of the summing-node current, so the pins keep 36 uA peak differential
    * - ix1p to ix5n
      - current output
      - I_X,k sourced into the capacitor nodes of integrator k, each half
+   * - hold
+     - logic output
+     - high at power-up until the I_A sinks carry about 70% of their current, to ptat_bias
    * - vdd, vss
      - supply
      -
 
 Port order of trim_dac: ``iref trim4 trim3 trim2 trim1 trim0``, then
 ``ia1p ia1n`` to ``ia5p ia5n``, ``ias1p ias1n`` to ``ias5p ias5n``,
-``ix1p ix1n`` to ``ix5p ix5n``, then ``vdd vss``.
+``ix1p ix1n`` to ``ix5p ix5n``, then ``hold vdd vss``.
 
 The master current is ``I_unit (36 + code)`` scaled, so every output moves by the
 same ratio between codes. Code 14 gives the currents of the table above, with

@@ -180,3 +180,8 @@ row names the trial run that gave its result.
      - serious
      - The third attempt's table of THD, dynamic range and supply per step and scale (design notes, signal levels).
      - The sum of dynamic range and THD magnitude rose from 90.0 to 97.0 dB at tt against 106 dB needed. Each step of scale trades about 1 dB of THD for 3 dB of dynamic range, so thd stays pending with its best figure.
+   * - S14
+     - npn VCE reached 2.72 V during power-up, which no bench covered.
+     - serious
+     - Sense units cascoded, sinks after sources, cascode biases held until sinks run.
+     - Both power-up rows at every corner, 1.433 V at most (fresh-clone CI of commit 446f036).

@@ -15,23 +15,25 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.43 to 4.62 | 4.03 to 4.66, seed 3 at code 31 short | 4.366 to 5.08, seed 2 at code 0 high, seed 3 at 125 C low | pending |
-| trim_monotonic, trim_step | 1, at most 3% | 1, 2.84% | 1, 2.90% | 1, 2.82% | met |
-| trim_span_down, trim_span_up | at least 25% each | 31.2%, 28.7% | 31.3%, 29.5% | 33.5%, 33.6% | met |
-| lpf_stopband at 18.4 MHz | at least 45 dB | 63.5 | 65.4 | 64.7 | met |
-| hpf_stopband at 1.15 MHz | at least 45 dB | 58.8 | 57.2 | 58.5 | met |
-| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.9 | -40.5 | -33.9 | pending |
+| cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.410 to 4.644 | 4.224 to 4.675, seed 6 at code 31 short | 4.343 to 4.777, seed 6 at 125 C low | pending |
+| trim_monotonic, trim_step | 1, at most 3% | 1, 2.85% | 1, 2.92% | 1, 2.84% | met |
+| trim_span_down, trim_span_up | at least 25% each | 31.3%, 28.8% | 31.4%, 29.6% | 33.6%, 33.6% | met |
+| lpf_stopband at 18.4 MHz | at least 45 dB | 63.5 | 65.4 | 63.7 | met |
+| hpf_stopband at 1.15 MHz | at least 45 dB | 58.8 | 57.3 | 59.6 | met |
+| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.89 | -40.48 | -33.85 | pending |
 | dynamic_range, an estimate from .noise | at least 60 dB | 60.6 | 62.7 | 58.0 | pending |
-| supply_current, at the code the tester's procedure finds | at most 1 mA | 0.887 at code 15 | | | met |
+| supply_current, at the code the tester's procedure finds | at most 1 mA | 0.894 at code 15 | | | met |
 | startup | at most 5 us | 0 | 0 | 0 | met |
-| npn_vce | at most 1.5 V | 1.14 | 1.17 | 1.11 | met |
+| npn_vce, over the full-scale 1 MHz tone | at most 1.5 V | 1.14 | 1.17 | 1.11 | met |
+| npn_vce_power_up, VDD from 0 V over 100 us | at most 1.5 V | 1.22 | 1.42 | 1.10 | met |
+| npn_vce_fast_power_up, VDD from 0 V over 1 us | at most 1.5 V | 1.37 | 1.43 | 1.30 | met |
 | filter_typical, filter_corners | at least 40 dB | 64.5 | 75.1 | 49.9 | met |
 | step_overshoot | at most 20% | 8.9 | 6.2 | 10.2 | met |
-| model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.58% | 0.58% | 1.99% | met |
-| trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.627, code 15 | 4.587, code 29 | 4.542, code 2 | met |
+| model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.51% | 0.55% | 1.99% | met |
+| trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.626, code 15 | 4.591, code 29 | 4.537, code 2 | met |
 | core_unity_gain (integrator_core configuration, extracted layout) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-Every figure comes from one run: the fresh-clone `.ci/run` at commit 5ea04c0, which took 80 minutes on 8 cores and exited 0. foslogfilter ended in SIGNOFF OPEN, with only the three rows of `signoff/pending` failed, and integrator_core in SIGNOFF PASS. The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. The model's code equals the transistor search's at every corner. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
+The rows up to step_overshoot come from the fresh-clone `.ci/run` at commit 446f036, which took 125 minutes on 8 cores and exited 2. Its model bench lost the operating point of some block decks, so it gave no model rows, the fault that the model must catch could not be judged, and foslogfilter ended in SIGNOFF FAIL. Every other row of that run is as listed, with only the three rows of `signoff/pending` missed, and integrator_core, core_unity_gain with it, ended in SIGNOFF PASS. The model rows come from `signoff sim signoff/foslogfilter.toml model` at each corner at commit 831b0db, whose block decks also try the corner's other starting points. The model's code equals the transistor search's at tt and slow_cold, and is one lower at fast_hot (2 against 3). The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
 
 ## Commands
 
