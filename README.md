@@ -33,7 +33,7 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.626, code 15 | 4.591, code 29 | 4.537, code 2 | met |
 | core_unity_gain (integrator_core configuration, extracted layout) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
-The rows up to step_overshoot come from the fresh-clone `.ci/run` at commit 446f036, which took 125 minutes on 8 cores and exited 2. Its model bench lost the operating point of some block decks, so it gave no model rows, the fault that the model must catch could not be judged, and foslogfilter ended in SIGNOFF FAIL. Every other row of that run is as listed, with only the three rows of `signoff/pending` missed, and integrator_core, core_unity_gain with it, ended in SIGNOFF PASS. The model rows come from `signoff sim signoff/foslogfilter.toml model` at each corner at commit 831b0db, whose block decks also try the corner's other starting points. The model's code equals the transistor search's at tt and slow_cold, and is one lower at fast_hot (2 against 3). The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
+Every figure comes from one run: the fresh-clone `.ci/run` at commit 14393a6, which took 80 minutes on 8 cores and exited 0. foslogfilter ended in SIGNOFF OPEN, with only the three rows of `signoff/pending` failed, and integrator_core in SIGNOFF PASS. The model's code equals the transistor search's at tt and slow_cold, and is one lower at fast_hot (2 against 3). The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
 
 ## Commands
 
