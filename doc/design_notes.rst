@@ -497,13 +497,12 @@ The fresh-clone CI run of commit 446f036 gives the present circuit's rows.
 Every row that held before still holds. The listed misses moved as follows,
 against the run of commit 5ea04c0. thd is -36.890, -40.483 and -33.847 dB at
 tt, slow_cold and fast_hot, against -36.891, -40.487 and -33.850 dB before, so
-it is at most 0.004 dB higher. The sink copy holds the loop currents within
-0.08%, and the rest of the step was not traced. dynamic_range is 60.65, 62.66
-and 58.02 dB, the same to 0.01 dB. cutoff_trimmed has 3 of its 48 figures
-outside the limit, from 4.224 to 4.777 MHz, against 5 from 4.03 to 5.08 MHz
-before. The added devices change the order in which the kit's mismatch
-draws are taken, so the same seed numbers are other dies, and the narrower
-range is no improvement of the spread (missed rows).
+it is at most 0.004 dB higher. The sink copy puts the sink drop within 0.08%
+of the earlier netlist's, and the rest of the step was not traced.
+dynamic_range is 60.65, 62.66 and 58.02 dB, the same to 0.01 dB.
+cutoff_trimmed has 3 of its 48 figures outside the limit, from 4.224 to
+4.777 MHz, against 5 from 4.03 to 5.08 MHz before, on other mismatch draws
+(missed rows).
 
 Three steps of the mend did not hold and were replaced:
 
@@ -965,7 +964,9 @@ out of reach.
      - tt met for all 8 seeds at both ends (4.43 to 4.62 MHz); slow_cold met but for seed 3 at the top code (4.03 and 4.06 MHz); fast_hot seed 2 at code 0 gives 5.08 MHz at -40 C and seed 3 4.36 MHz at 125 C, and five runs at 125 C lost the operating point in the response run (fresh-clone CI run at commit df89218, incomplete when recorded)
 
 The power-up changes added devices to ptat_bias and trim_dac, and with them
-the same 8 seed numbers draw other mismatch. In the fresh-clone CI run of
+the same 8 seed numbers draw other mismatch, as the codes show (seed 3 at
+slow_cold moved from code 31 to code 22). The narrower range is therefore no improvement of
+the spread. In the fresh-clone CI run of
 commit 446f036 the procedure chose codes 10 to 19 at tt, 22 to 31 at
 slow_cold and 0 to 5 at fast_hot, and seed 6 gave the three figures outside
 the limit: 4.237 and 4.224 MHz at slow_cold on code 31, and 4.343 MHz at
