@@ -101,8 +101,8 @@ and 5, whose I_A and input sink are raised by 2 and 4 so that the graph gain and
 the output swing of those stages are unchanged. The feedback copies stay at
 ``1/s_k``. The internal full scale is twice the pin scale: the input fold has a
 gain of 2, the output mirror a ratio of 1/2, and the HPF replica takes one
-eighth of the summing-node current, so the pins keep 36 uA peak differential
-(LPF) and one quarter of it (HPF).
+eighth of the summing-node current, so the pins keep a small-signal scale of
+36 uA peak differential (LPF) and one quarter of it (HPF).
 
 .. list-table:: pickoff parameters
    :header-rows: 1

@@ -18,22 +18,24 @@ foslogfilter is a fully differential, log-domain, fifth-order Butterworth anti-a
 | cutoff_trimmed, 8 seeds, -40 and 125 C | 4.37 to 4.83 MHz | 4.410 to 4.644 | 4.224 to 4.675, seed 6 at code 31 short | 4.343 to 4.777, seed 6 at 125 C low | pending |
 | trim_monotonic, trim_step | 1, at most 3% | 1, 2.85% | 1, 2.92% | 1, 2.84% | met |
 | trim_span_down, trim_span_up | at least 25% each | 31.3%, 28.8% | 31.4%, 29.6% | 33.6%, 33.6% | met |
-| lpf_stopband at 18.4 MHz | at least 45 dB | 63.5 | 65.4 | 63.7 | met |
-| hpf_stopband at 1.15 MHz | at least 45 dB | 58.8 | 57.3 | 59.6 | met |
-| thd at 1 MHz, 200 mVpp | at most -46 dB | -36.89 | -40.48 | -33.85 | pending |
-| dynamic_range, an estimate from .noise | at least 60 dB | 60.6 | 62.7 | 58.0 | pending |
+| lpf_stopband at 18.4 MHz, nominal die at the tester's code | at least 45 dB | 63.5 | 65.4 | 63.7 | met |
+| hpf_stopband at 1.15 MHz, nominal die at the tester's code (far lower on mismatch samples) | at least 45 dB | 58.8 | 57.3 | 59.6 | met |
+| thd at 1 MHz, 200 mVpp, code 16 | at most -46 dB | -36.89 | -40.48 | -33.85 | pending |
+| dynamic_range, code 16, an estimate from .ac and .noise | at least 60 dB | 60.6 | 62.7 | 58.0 | pending |
 | supply_current, at the code the tester's procedure finds | at most 1 mA | 0.894 at code 15 | | | met |
-| startup | at most 5 us | 0 | 0 | 0 | met |
-| npn_vce, over the full-scale 1 MHz tone | at most 1.5 V | 1.14 | 1.17 | 1.11 | met |
+| startup, ptat_bias on a 100 us VDD ramp | at most 5 us | 0 | 0 | 0 | met |
+| npn_vce, over the full-scale 1 MHz tone at code 16 | at most 1.5 V | 1.14 | 1.17 | 1.11 | met |
 | npn_vce_power_up, VDD from 0 V over 100 us | at most 1.5 V | 1.22 | 1.42 | 1.10 | met |
 | npn_vce_fast_power_up, VDD from 0 V over 1 us | at most 1.5 V | 1.37 | 1.43 | 1.30 | met |
-| filter_typical, filter_corners | at least 40 dB | 64.5 | 75.1 | 49.9 | met |
-| step_overshoot | at most 20% | 8.9 | 6.2 | 10.2 | met |
+| filter_typical, filter_corners, code 16 | at least 40 dB | 64.5 | 75.1 | 49.9 | met |
+| step_overshoot, 50 mV differential step from zero, code 16 | at most 20% | 8.9 | 6.2 | 10.2 | met |
 | model_cutoff, codes 0, 16, 31 at -40, 27, 125 C | at most 2% | 0.51% | 0.55% | 1.99% | met |
 | trim_by_model, transistors at the model's code | 4.37 to 4.83 MHz | 4.626, code 15 | 4.591, code 29 | 4.537, code 2 | met |
 | core_unity_gain (integrator_core configuration, extracted layout) | 3.45 to 5.75 MHz | 4.10 | 3.77 | 4.47 | met |
 
 Every figure comes from one run: the fresh-clone `.ci/run` at commit 14393a6, which took 80 minutes on 8 cores and exited 0. foslogfilter ended in SIGNOFF OPEN, with only the three rows of `signoff/pending` failed, and integrator_core in SIGNOFF PASS. The model's code equals the transistor search's at tt and slow_cold, and is one lower at fast_hot (2 against 3). The whole-filter rows are simulated on the schematic with the extracted integrator core in it, and core_unity_gain on the extracted core alone. Earlier runs, and the figures of the schematic before the core was extracted, are in the design notes. Every open row stands in `signoff/pending` with its reason.
+
+The stopband rows are taken on the nominal die, as the specification gates them. On a die with mismatch the HPF stopband at 1.15 MHz falls well below 45 dB, because the eighth-scale replica of the integrator 1 input that forms the HPF output cancels at low frequency only while it matches integrator 1; no bench of the project measures the HPF on mismatch samples. The rows at code 16 do not use the die's own code, so their cutoff moves with process. step_overshoot holds for its 50 mV step; the benches run no other step size.
 
 ## Commands
 
@@ -54,11 +56,15 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | |
 | inp, inn | input | differential voltage, common mode 1.65 V, 200 mVpp differential full scale |
-| lpp, lpn | output | LPF currents, sinking, class AB, 36 uA peak differential at full scale |
+| lpp, lpn | output | LPF currents, sinking, class AB, 36 uA peak differential at the small-signal scale; a full-scale tone gives 1.0 to 2.0 dB less, because the class-AB chain compresses |
 | hpp, hpn | output | HPF currents at one quarter of the LPF scale, sinking |
 | trim4 to trim0 | input | static trim code, VDD-level CMOS, code 0 slowest, trim4 the MSB |
 
-Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1 pF. The outputs are class AB, so the common mode of each pair moves at twice the signal frequency (about 20 mV at full scale). The converter must reject common mode by at least 41 dB at 2 MHz to keep that term 10 dB under the THD limit. With the two LPF load halves 1% apart in impedance, the full-scale 1 MHz tone gives an LPF HD2 of -56.1 dB at tt (benches/mismatch.sp, schematic, before the signal levels were redesigned).
+Each output pin expects the converter input, 4 kohm to 1.65 V in parallel with 1 pF. At 1 MHz and code 16 the small-signal scale is 35.6, 32.5 and 36.7 uA peak differential at tt, slow_cold and fast_hot, and the 200 mVpp tone gives a fundamental of 30.7, 25.8 and 32.8 uA (the run of 14393a6 above: the noise bench's signal_ua and the Fourier report in the thd bench's log; datasheet, converter interface).
+
+The converter's reference vocm must not rise ahead of VDD: while VDD is low the npn cascodes of output_mirror and hpf_output carry no current and the load holds their collectors at vocm, so a vocm of 1.65 V ahead of VDD would put about 1.65 V across them, above the specification's 1.5 V limit. vocm may rise together with VDD, as the power-up rows do, and the inputs may sit at 1.65 V from the start.
+
+The outputs are class AB, so the common mode of each pair moves at twice the signal frequency (about 20 mV at full scale). The converter must reject common mode by at least 41 dB at 2 MHz to keep that term 10 dB under the THD limit. With the two LPF load halves 1% apart in impedance, the full-scale 1 MHz tone gives an LPF HD2 of -54.8 dB at tt and -55.1 dB at slow_cold and fast_hot (benches/mismatch.sp in the run of 14393a6, load_mismatch_hd2).
 
 ## Trim
 
